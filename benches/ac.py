@@ -22,9 +22,10 @@ let top = maximum(gain_db)
 let bottom = minimum(gain_db)
 let mag_pp_db = top - bottom
 meas ac gain_1mhz_db find gain_db at=1meg
-echo "gain_max_db = $&top"
-echo "gain_min_db = $&bottom"
-echo "mag_pp_db = $&mag_pp_db"
+echo "gain_1mhz_db = $&gain_1mhz_db" >> FIGURES
+echo "gain_max_db = $&top" >> FIGURES
+echo "gain_min_db = $&bottom" >> FIGURES
+echo "mag_pp_db = $&mag_pp_db" >> FIGURES
 .endc
 .end
 """

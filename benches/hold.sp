@@ -18,7 +18,7 @@ bsig   sig vcm v = 0.3*sin(2*pi*1e6*time)*u(6e-6 - time)
 rsig   sig in 100
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n 96)
 rclk   clk_drive clk 1k
-ven    en_drive 0 pwl(0 0 2u 0 2.001u {dvdd} 6u {dvdd} 6.001u 0)
+ven    en_drive 0 pwl(0 0 2.02u 0 2.021u {dvdd} 6.02u {dvdd} 6.021u 0)
 ren    en_drive en 1k
 vtrim0 trim0_drive 0 {t0*dvdd}
 rtrim0 trim0_drive trim0 1k

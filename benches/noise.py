@@ -22,8 +22,8 @@ noise v(out) vsig lin 3 0.5meg 1.5meg
 setplot noise1
 let vn_in_nv = inoise_spectrum[1]*1e9
 let vn_out_nv = onoise_spectrum[1]*1e9
-echo "vn_out_nv = $&vn_out_nv"
-echo "vn_in_nv = $&vn_in_nv"
+echo "vn_out_nv = $&vn_out_nv" >> FIGURES
+echo "vn_in_nv = $&vn_in_nv" >> FIGURES
 .endc
 .end
 """

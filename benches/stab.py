@@ -10,24 +10,24 @@ import numpy as np
 from measure import decks, loops, search, spice, trim, waves
 
 # ---------------------------------------------------------------- loops
-# Each loop is broken at the gates that its driver feeds. The copies to Z sit
-# on the load side with the shunt devices, so the XP break also opens the
-# path through Z and R2.
+# Each loop is broken at the gates that its driver feeds, found by net and
+# terminal. The copies to Z sit on the load side with the shunt devices, so
+# the XP break also opens the path through Z and R2.
 LOOPS = [
-    # name          cell      instance  terminal  also
-    ("xn_stage",    "dccii",  "XMM2N",  1,        [("XMM3N", 1)]),
-    ("xp_stage",    "dccii",  "XMM2P",  1,        [("XMM3P", 1)]),
-    ("z_to_xp",     "dccii",  "XR2D",   1,        []),
+    # name          cell      net      model            terminals
+    ("xn_stage",    "dccii",  "DN",    "sg13_hv_nmos",  (1,)),
+    ("xp_stage",    "dccii",  "DP",    "sg13_hv_nmos",  (1,)),
+    ("z_to_xp",     "dccii",  "Z",     "rppd",          (0, 1)),
     # The output buffer's shunt loop, broken where the follower's drain
     # (the driver) meets RBREAK and the mirror (the load).
-    ("outbuf",      "outbuf", "XRBREAK", 0,       []),
+    ("outbuf",      "outbuf", "SENSE", "rppd",          (0, 1)),
 ]
 
 INSTANCE = {"dccii": "xdut.xcore", "outbuf": "xdut.xbuf"}
 
 
-def sweep(settings, header, code, name, cell, instance, terminal, also):
-    netlist = loops.insert_probe(loops.expand(settings["netlist"]), cell, instance, terminal, also)
+def sweep(settings, header, code, name, cell, net, model, terminals):
+    netlist = loops.insert_probe(loops.expand(settings["netlist"]), cell, net, model, terminals)
     netlist_path = Path(settings["dir"]) / f"stab_{name}.spice"
     netlist_path.write_text(netlist)
 
@@ -60,7 +60,7 @@ wrdata stab_{name}.txt f vload_re vload_im ti_re ti_im
 .endc
 .end
 """
-    spice.run(deck, settings["dir"], f"stab_{name}")
+    spice.run(deck, settings["dir"], f"stab_{name}", waves_only=True)
     table = waves.read_table(Path(settings["dir"]) / f"stab_{name}.txt")
     frequency = waves.column(table, "f")
     v_load = waves.column(table, "vload_re") + 1j * waves.column(table, "vload_im")
@@ -76,8 +76,8 @@ def main():
 
     results = []
     print(f"code = {code}")
-    for name, cell, instance, terminal, also in LOOPS:
-        pm, peak = sweep(settings, header, code, name, cell, instance, terminal, also)
+    for name, cell, net, model, terminals in LOOPS:
+        pm, peak = sweep(settings, header, code, name, cell, net, model, terminals)
         print(f"pm_{name}_deg = {pm:.2f}")
         print(f"peak_{name}_db = {peak:.2f}")
         results.append((name, pm, peak))

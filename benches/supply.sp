@@ -13,7 +13,7 @@ vsig   sig vcm sin(0 0.3 1meg)
 rsig   sig in 100
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)
 rclk   clk_drive clk 1k
-ven    en_drive 0 pwl(0 0 2u 0 2.001u {dvdd})
+ven    en_drive 0 pwl(0 0 2.02u 0 2.021u {dvdd})
 ren    en_drive en 1k
 vtrim0 trim0_drive 0 {dvdd}
 rtrim0 trim0_drive trim0 1k
@@ -30,14 +30,14 @@ xdut avdd dvdd 0 in out vcm iref en clk trim0 trim1 trim2 ready apf
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(viref) v(ready)
-* The step is held to 0.5 ns, because with 1 ns it collapsed at a CLK edge
-* during the wake at slow.
+* EN rises 20 ns after a CLK edge. The step is held to 0.5 ns all the same,
+* because a 1 ns step still collapsed on later CLK edges at slow.
 tran 2n 10u 0 0.5n
 meas tran ready_s when v(ready)=0.6 rise=1
 meas tran iavdd avg i(vavdd) from=6u to=10u
 meas tran idvdd avg i(vdvdd) from=6u to=10u
 meas tran iiref avg i(viref) from=6u to=10u
-let ready_us = (ready_s - 2e-6)*1e6
+let ready_us = (ready_s - 2.02e-6)*1e6
 let iavdd_ua = -iavdd*1e6
 let idvdd_ua = -idvdd*1e6
 let iiref_ua = iiref*1e6

@@ -14,7 +14,7 @@ vsig   sig vcm sin(0 0.3 1meg)
 rsig   sig in 100
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)
 rclk   clk_drive clk 1k
-ven    en_drive 0 pwl(0 0 2u 0 2.001u {dvdd})
+ven    en_drive 0 pwl(0 0 2.02u 0 2.021u {dvdd})
 ren    en_drive en 1k
 vtrim0 trim0_drive 0 {dvdd}
 rtrim0 trim0_drive trim0 1k
@@ -32,8 +32,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(out) v(in)
-* The step is held to 0.5 ns, because with 1 ns it collapsed at a CLK edge
-* during the wake at slow.
+* EN rises 20 ns after a CLK edge. The step is held to 0.5 ns all the same,
+* because a 1 ns step still collapsed on later CLK edges at slow.
 tran 1n 12u 7u 0.5n
 wrdata thd.txt v(in) v(out)
 .endc

@@ -9,7 +9,7 @@ from measure import decks, search, spice, tone, trim, waves
 
 STOP_US = 11
 FIT_START_US = 9
-ENABLE_US = 2
+ENABLE_US = 2.02
 
 
 def main():
@@ -17,9 +17,9 @@ def main():
     code = trim.nearest_code(search.search(settings))
 
     header = spice.header_at(settings["header"])
-    deck = decks.preamble(header, settings["netlist"]) + decks.macro(code, enable_ns=1000 * ENABLE_US)
-    # The step is held to 0.5 ns, because with 1 ns it collapsed at a CLK
-    # edge during the wake at slow.
+    deck = decks.preamble(header, settings["netlist"]) + decks.macro(code, enable_ns=round(1000 * ENABLE_US))
+    # EN rises 20 ns after a CLK edge. The step is held to 0.5 ns all the
+    # same, because a 1 ns step still collapsed on later CLK edges at slow.
     deck += f"""
 .control
 set num_threads=1
@@ -31,7 +31,7 @@ wrdata tone.txt v(in) v(out) v(ready)
 .endc
 .end
 """
-    spice.run(deck, settings["dir"], "tone")
+    spice.run(deck, settings["dir"], "tone", waves_only=True)
     table = waves.read_table(Path(settings["dir"]) / "tone.txt")
     t = waves.column(table, "time")
 

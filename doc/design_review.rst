@@ -70,8 +70,10 @@ The first review of the plan gave these findings.
    * - R7
      - A divider and follower give VCM = k AVDD - VGS, 1.21 V at slow.
      - blocks slow rows
-     - Replica diodes at the foot of the string.
-     - vcmref block bench (VCM - AVDD/2); offset bench prints it too.
+     - Replica diodes at the foot of the string, with the follower's sink
+       mirrored from them.
+     - vcmref block bench (VCM - AVDD/2) at the corners and crossings;
+       offset bench prints it too.
    * - R8
      - The Z to XP loop gain never exceeds 0 dB, so no phase margin exists.
      - blocks the stability row
@@ -126,9 +128,11 @@ A second reading of the plan gave these cases.
      - Phase and magnitude judged on the schematic although the rows bind
        the extracted core. 300 fF more at Z moves the phase by 1.7 degrees.
      - blocks phase at slow after layout
-     - The trim, ac and noise benches instantiate the extracted dccii.
-     - not built yet: the core is not drawn, so these rows run on the
-       schematic and the layout stands in ``signoff/pending``.
+     - Every bench of the sign-off configurations simulates the extracted
+       dccii, with the other cells as schematics.
+     - dccii layout key in signoff/apf.toml and signoff/apf_phase.toml, and
+       the phase row of signoff/dccii.toml on the extracted core. The
+       extracted wiring adds 0.13 degree at tt and code 3.
    * - C3
      - A plain PMOS follower reaches about 12 per volt, 0.84 mS from 70 uA,
        not the 1.9 mS that the phase budget needs.
@@ -141,8 +145,8 @@ A second reading of the plan gave these cases.
      - Mismatch may add 3 % to e, which moves the lag by 1.7 degrees, while
        no row samples phase.
      - risks phase
-     - Systematic and mismatch e budgeted together; long mirrors. The
-       mirrors are not yet resized for it.
+     - Systematic and mismatch e budgeted together. The copies were
+       redesigned (finding S1), and the sigma of e is 0.30 %.
      - phase_samples row of the project's phase configuration, five
        fixed-seed samples at slow, fast and both crossings. A miss stands
        in ``signoff/pending`` with its figure.
@@ -156,3 +160,63 @@ A second reading of the plan gave these cases.
      - hold bench runs codes 3 and 0 from a discharged CNODE at 85 C. The
        first switches lost 98 mV at fast and code 0, the stacked ones
        5.8 mV (26.0 mV at code 3).
+
+The revision for corners, mismatch and the drawn core (the architecture's
+section 7) was read by arithmetic once more, and gave these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The first cut's aN passes two pairs in series, the NMOS copy and the
+       PMOS turnaround, about 1.5 % and 0.7 % sigma, which gives about
+       1 degree of phase sigma. A turnaround matched well enough has a pole
+       that costs more than the whole window of excess lag.
+     - blocks phase_samples
+     - The XN copy sinks from XP, so the XP shunt does the inversion and the
+       turnaround goes. The copies are degenerated 20u/1.25u pairs over
+       2 kOhm, and e = dkN + dkP/2. The excess lag is still about
+       2.1 degrees at tt, against a window of 0.64 to 0.95 degree.
+     - device-pair bench and dccii_ports with 30 samples (``make match``):
+       sigma of e 0.30 % at tt, extracted. phase_samples of
+       signoff/apf_phase.toml is not met at rc_slow_hot and stands in
+       ``signoff/pending`` with its three recorded attempts (design note
+       Copy mirrors of the DCCII, second cut).
+   * - S2
+     - A designed lead spends the same 1 dB of magnitude as mismatch and
+       the hold switch, at about 0.33 dB a degree.
+     - blocks magnitude
+     - No lead is added beyond the conductance at DN (e about -1.6 %). The
+       magnitude budget is one table, and the hold switch keeps its width.
+     - magnitude row at every fixed-seed sample at all three corners, and
+       the budget table in the matching notes (doc/matching.md).
+   * - S3
+     - Once the core is drawn, a fault patched into the dccii schematic
+       alone never reaches the simulated netlist.
+     - blocks the faults check
+     - The circuit fault patches the schematic and the layout script
+       together (one copy finger strapped with the shunt, kN = 1/3). The
+       layout fault leaves out the bridge from R2B to R2C.
+     - [[fault]] entries of signoff/apf.toml (phase row) and
+       signoff/dccii.toml (LVS).
+   * - S4
+     - A model with only the DCCII's alpha and beta poles misses about
+       1.5 degrees of lag from the buffer, the hold switch, CNODE and Z.
+     - risks model_agreement
+     - The Z and buffer poles fold into both beta terms, and the CNODE
+       capacitance into C.
+     - not built yet: the model and its row stand in ``signoff/pending``.
+   * - S5
+     - The 0.5 ns step puts at least 152,000 points a corner into the long
+       transients.
+     - minor
+     - EN rises 20 ns after a CLK edge in every bench but wake. A 1 ns step
+       still collapsed on later CLK edges at slow, so the step stays at
+       0.5 ns (design note Time step collapse on CLK edges).
+     - CI run time, printed by ``.ci/run``.

@@ -77,12 +77,12 @@ def code_sweep(measure):
 PHASE_AT_1MHZ = [
     "ac lin 1 1meg 1meg",
     "let lag = -180/pi*ph(v(out)/v(in))",
-    'echo "phase_CODE = $&lag"',
+    'echo "phase_CODE = $&lag" >> FIGURES',
 ]
 
 
 # ---------------------------------------------------------------- whole macro
-def macro(code, enable_ns=2000):
+def macro(code, enable_ns=2020):
     """The whole macro with the sequencer: supplies ramping from zero, CLK
     running, EN rising at enable_ns."""
     text = supplies(ramp=True)

@@ -26,51 +26,55 @@ def expand(netlist_path):
     return "\n".join(lines) + "\n"
 
 
-def insert_probe(text, cell, instance, terminal, also=()):
-    """Break a net at terminals of instances inside a subcircuit.
+def cell_devices(lines, cell):
+    """(index, words) of every device line inside one subcircuit.
 
-    The terminals (instance, terminal) and those in 'also' move to a new node
-    (the load side, x), and a probe source joins it to the original net (the
-    driver side, y). Every terminal moved must be on the same net."""
-    wanted = {(instance.lower(), terminal)} | {(name.lower(), index) for name, index in also}
-    lines = text.splitlines()
-    inside = False
-    driver = None
-    moved = set()
-    probe_line = None
+    A missing subcircuit raises LoopError."""
+    inside = found = False
     for index, line in enumerate(lines):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            continue
-        if head == ".ends":
+            found = found or inside
+        elif head == ".ends":
             inside = False
+        elif inside:
+            yield index, words
+    if not found:
+        raise LoopError(f"no subcircuit {cell}")
+
+
+def insert_probe(text, cell, net, model, terminals):
+    """Break a net inside a subcircuit at the terminals of every device of a model.
+
+    Every terminal (by position) of a 'model' device that lies on 'net' moves
+    to a new node (the load side), and a probe source joins it to the net (the
+    driver side). Devices are found by net and terminal, never by name, and
+    nets without regard to case, so the break holds on an extracted netlist,
+    whose devices are renumbered and whose inner nets are lower case."""
+    lines = text.splitlines()
+    probe_line = None
+    driver = None
+    load = f"loop_probe_{net}"
+    for index, words in cell_devices(lines, cell):
+        if model not in words[1:]:
             continue
-        if not inside:
-            continue
-        for name, pin in sorted(wanted):
-            if head != name:
-                continue
-            if pin + 1 >= len(words):
-                raise LoopError(f"{cell}.{name} has no terminal {pin}")
-            net = words[pin + 1]
-            if driver is None:
-                driver = net
-            elif net != driver:
-                raise LoopError(f"{cell}.{name} terminal {pin} is on {net}, not on {driver}")
-            words[pin + 1] = f"loop_probe_{driver}"
-            moved.add((name, pin))
+        pins = words.index(model, 1) - 1
+        hit = False
+        for pin in terminals:
+            if pin < pins and words[pin + 1].lower() == net.lower():
+                driver = words[pin + 1]
+                words[pin + 1] = load
+                hit = True
+        if hit:
+            lines[index] = " ".join(words)
             if probe_line is None:
                 probe_line = index
-        lines[index] = " ".join(words)
-    missing = wanted - moved
-    if missing:
-        name, pin = sorted(missing)[0]
-        raise LoopError(f"no instance {name} with terminal {pin} in subcircuit {cell}")
-    load = f"loop_probe_{driver}"
+    if probe_line is None:
+        raise LoopError(f"no {model} terminal {list(terminals)} on {net} in subcircuit {cell}")
     lines[probe_line] += (f"\nvprobe {load} {driver} dc 0 ac {{probe_v}}"
                           f"\niprobe 0 {load} dc 0 ac {{probe_i}}")
     return "\n".join(lines) + "\n"

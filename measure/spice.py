@@ -7,7 +7,12 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURES = "FIGURES"
 FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)", re.IGNORECASE)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN = {"dccii": ("layout/dccii.tcl", "build/gds/dccii.gds")}
 
 
 class SpiceError(RuntimeError):
@@ -21,7 +26,19 @@ def corner():
     missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
     if missing:
         raise SpiceError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
+    check_drawn()
     return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def check_drawn(root=ROOT, drawn=DRAWN):
+    """Every drawn cell's GDS exists and is not older than its layout script,
+    so the extraction that signoff simulates is of the layout as written."""
+    for cell, (script, gds) in drawn.items():
+        script, gds = Path(root) / script, Path(root) / gds
+        if not gds.exists():
+            raise SpiceError(f"{cell}: no layout {gds}; run make {gds.relative_to(root)}")
+        if gds.stat().st_mtime < script.stat().st_mtime:
+            raise SpiceError(f"{cell}: {gds.name} is older than {script.name}; run make {gds.relative_to(root)}")
 
 
 def header_at(header_path, temp=None, vdd=None, dvdd=None):
@@ -40,30 +57,47 @@ def header_at(header_path, temp=None, vdd=None, dvdd=None):
 
 
 # ---------------------------------------------------------------- runs
-def run(deck, folder, name):
-    """Run one deck in batch mode and return the figures it printed."""
+def run(deck, folder, name, waves_only=False):
+    """Run one deck in batch mode and return the figures it wrote.
+
+    Decks echo their figures into a file of their own (the token FIGURES),
+    because ngspice can append a note to a printed line in the log."""
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
+    figures_path = folder / f"{name}.figures"
+    figures_path.unlink(missing_ok=True)
+    deck_path.write_text(deck.replace(FIGURES, figures_path.name))
 
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log_path.read_text()
     if result.returncode != 0:
         raise SpiceError(f"{deck_path}: ngspice exit {result.returncode}")
-    return figures(text, str(log_path))
+    check_log(log_path.read_text(), str(log_path))
+    if waves_only:
+        return {}
+    if not figures_path.exists():
+        raise SpiceError(f"{deck_path}: no figures written")
+    return figures(figures_path.read_text(), str(figures_path))
 
 
-def figures(text, source="log"):
-    found = {}
+def check_log(text, source="log"):
     for line in text.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SpiceError(f"{source}: {line.strip()}")
+
+
+def figures(text, source="figures"):
+    """Every line of a figures file is one 'name = value'."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
         match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
+        if not match:
+            raise SpiceError(f"{source}: unreadable line: {line.strip()}")
+        found[match.group(1).lower()] = float(match.group(2))
     return found
 
 

@@ -20,7 +20,7 @@ xbias   AVDD VSS IREF ENH ENHB VBN VCN VBP VCP        biasgen
 xvcm    AVDD VSS ENHB VBN VCN VCM                     vcmref
 
 * signal path
-xcore   AVDD VSS IN XN XP CAP Z VBN VCN VBP VCP ENH ENHB  dccii
+xcore   AVDD VSS IN XN XP CAP Z VBN VBP VCP ENH ENHB      dccii
 xhold   AVDD VSS CAP CNODE ONH ONHB                   holdsw
 xtrim   VSS CNODE T0H T1H T2H                         captrim
 xbuf    AVDD VSS Z OUT VBN VCN VBP VCP RELH RELHB     outbuf

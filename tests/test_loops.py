@@ -72,36 +72,44 @@ def test_empty_sweep_fails():
 
 
 # ---------------------------------------------------------------- netlist edits
-def test_probe_goes_into_the_named_instance():
+def test_probe_moves_every_gate_on_the_net():
     text = (CASES / "cell.spice").read_text()
-    probed = loops.insert_probe(text, "amp", "XM2", 1)
-    assert "XM2 out loop_probe_mid 0 0 sg13_hv_nmos" in probed
+    probed = loops.insert_probe(text, "amp", "mid", "sg13_hv_nmos", (1,))
+    assert "X9 out loop_probe_mid 0 0 sg13_hv_nmos" in probed
+    assert "X4 copy loop_probe_mid 0 0 sg13_hv_nmos" in probed
+    assert "X7 mid in 0 0" in probed
     assert "vprobe loop_probe_mid mid dc 0 ac {probe_v}" in probed
-    assert "XM2 out mid" in text and probed.count("vprobe") == 1
+    assert probed.count("vprobe") == 1
 
 
-def test_probe_in_a_missing_instance_fails():
+def test_drain_on_the_net_stays():
+    text = (CASES / "cell.spice").read_text()
+    probed = loops.insert_probe(text, "amp", "mid", "sg13_hv_nmos", (1,))
+    assert "X7 mid in" in probed and "X7 loop_probe_mid" not in probed
+
+
+def test_resistor_either_way_round():
+    text = (CASES / "cell.spice").read_text()
+    probed = loops.insert_probe(text, "amp", "out", "rppd", (0, 1))
+    assert "X2 fb loop_probe_out 0 rppd" in probed
+    assert "X9 out mid" in probed
+
+
+def test_net_in_another_case():
+    text = (CASES / "cell.spice").read_text()
+    probed = loops.insert_probe(text, "amp", "MID", "sg13_hv_nmos", (1,))
+    assert "X9 out loop_probe_MID 0 0 sg13_hv_nmos" in probed
+    assert "vprobe loop_probe_MID mid dc 0 ac {probe_v}" in probed
+
+
+def test_probe_on_a_missing_net_or_cell_fails():
     text = (CASES / "cell.spice").read_text()
     with pytest.raises(loops.LoopError):
-        loops.insert_probe(text, "amp", "XM9", 1)
+        loops.insert_probe(text, "amp", "nowhere", "sg13_hv_nmos", (1,))
     with pytest.raises(loops.LoopError):
-        loops.insert_probe(text, "other", "XM2", 1)
-
-
-def test_probe_moves_every_named_gate():
-    text = (CASES / "cell.spice").read_text()
-    probed = loops.insert_probe(text, "amp", "XM2", 1, also=[("XM3", 1)])
-    assert "XM2 out loop_probe_mid 0 0" in probed
-    assert "XM3 copy loop_probe_mid 0 0" in probed
-    assert "XM1 mid in 0 0" in probed and probed.count("vprobe") == 1
-
-
-def test_probe_across_two_nets_fails():
-    text = (CASES / "cell.spice").read_text()
+        loops.insert_probe(text, "other", "mid", "sg13_hv_nmos", (1,))
     with pytest.raises(loops.LoopError):
-        loops.insert_probe(text, "amp", "XM2", 1, also=[("XM1", 1)])
-    with pytest.raises(loops.LoopError):
-        loops.insert_probe(text, "amp", "XM2", 1, also=[("XM3", 7)])
+        loops.insert_probe(text, "amp", "mid", "sg13_hv_pmos", (1,))
 
 
 def test_least_margin_in_both_orders():

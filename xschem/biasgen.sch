@@ -59,12 +59,12 @@ C {lab_pin.sym} 720 -150 0 1 {name=l24 lab=VSS}
 T {W/L a quarter of the unit at half its current, so VCN is about 0.3 V above VBN} 740 -170 0 0 0.2 0.2 {}
 
 T {VCP line} 1000 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=M6 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l25 lab=AVDD}
 C {lab_pin.sym} 1080 -300 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 1120 -270 0 1 {name=l27 lab=VCP}
 C {lab_pin.sym} 1120 -300 0 1 {name=l28 lab=AVDD}
-T {W/L a quarter of the unit at half its current} 1140 -320 0 0 0.2 0.2 {}
+T {1.5u/2u at 5 uA. VCP then leaves about 0.1 V to the X sources and to their cascodes at ss, 3.0 V and 85 C, with Y at 1.8 V} 1140 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -150 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 1 {name=l29 lab=VCP}
 C {lab_pin.sym} 1080 -150 0 0 {name=l30 lab=VBN}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {dccii.sch    DCCII with mixed translinear loop, R1 and R2} -400 -760 0 0 0.4 0.4 {}
 T {An NMOS follower and a PMOS super source follower form the mixed translinear loop from IN to each X terminal.
-The shunt device of each follower carries the X current, and a cascoded copy of it goes to Z, through a PMOS turnaround for XN.
-Both X stages have the same currents, so their 40 uA standing currents cancel at Z.} -400 -720 0 0 0.25 0.25 {}
+The shunt device of each follower carries the X current. The XN copy sinks from XP, so the XP shunt carries iXP - iXN, and its copy goes to Z.
+MZ carries most of the standing current of that copy into Z.} -400 -720 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -620 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 -590 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=IN}
@@ -16,7 +16,6 @@ C {iopin.sym} -400 -500 0 0 {name=p5 lab=XP}
 C {iopin.sym} -400 -470 0 0 {name=p6 lab=CAP}
 C {iopin.sym} -400 -440 0 0 {name=p7 lab=Z}
 C {ipin.sym} -400 -410 0 0 {name=p8 lab=VBN}
-C {ipin.sym} -400 -380 0 0 {name=p9 lab=VCN}
 C {ipin.sym} -400 -350 0 0 {name=p10 lab=VBP}
 C {ipin.sym} -400 -320 0 0 {name=p11 lab=VCP}
 C {ipin.sym} -400 -290 0 0 {name=p12 lab=ENH}
@@ -36,157 +35,188 @@ C {lab_pin.sym} -80 -350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -80 -380 0 1 {name=l8 lab=VSS}
 T {unit sink, 10 uA} -60 -400 0 0 0.2 0.2 {}
 
+
 T {XN stage} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MI1N l=2u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -590 0 1 {name=l9 lab=AVDD}
-C {lab_pin.sym} 480 -560 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 520 -530 0 1 {name=l11 lab=SN1}
-C {lab_pin.sym} 520 -560 0 1 {name=l12 lab=AVDD}
-T {five PMOS units, 50 uA into XN} 540 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=MI1NC l=1u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -490 0 1 {name=l13 lab=SN1}
-C {lab_pin.sym} 480 -460 0 0 {name=l14 lab=VCP}
-C {lab_pin.sym} 520 -430 0 1 {name=l15 lab=XN}
-C {lab_pin.sym} 520 -460 0 1 {name=l16 lab=SN1}
-T {five cascode units} 540 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -360 0 0 {name=MM1N l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -390 0 1 {name=l17 lab=XN}
-C {lab_pin.sym} 480 -360 0 0 {name=l18 lab=A}
-C {lab_pin.sym} 520 -330 0 1 {name=l19 lab=DN}
-C {lab_pin.sym} 520 -360 0 1 {name=l20 lab=XN}
-T {follower at 10 uA in weak inversion, so its VSG nearly cancels the VGS of M0. Well tied to XN} 540 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -260 0 0 {name=MI2N l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -290 0 1 {name=l21 lab=DN}
-C {lab_pin.sym} 480 -260 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} 520 -230 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 520 -260 0 1 {name=l24 lab=VSS}
-T {unit sink sets the follower current} 540 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MI1N l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -590 0 1 {name=l201 lab=AVDD}
+C {lab_pin.sym} 480 -560 0 0 {name=l202 lab=VBP}
+C {lab_pin.sym} 520 -530 0 1 {name=l203 lab=SN1}
+C {lab_pin.sym} 520 -560 0 1 {name=l204 lab=AVDD}
+T {six PMOS units, 60 uA into XN} 540 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=MI1NC l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -490 0 1 {name=l205 lab=SN1}
+C {lab_pin.sym} 480 -460 0 0 {name=l206 lab=VCP}
+C {lab_pin.sym} 520 -430 0 1 {name=l207 lab=XN}
+C {lab_pin.sym} 520 -460 0 1 {name=l208 lab=SN1}
+T {six cascode units} 540 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -360 0 0 {name=MM1N l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -390 0 1 {name=l209 lab=XN}
+C {lab_pin.sym} 480 -360 0 0 {name=l210 lab=A}
+C {lab_pin.sym} 520 -330 0 1 {name=l211 lab=DN}
+C {lab_pin.sym} 520 -360 0 1 {name=l212 lab=XN}
+T {follower at 20 uA. Small, because its gate and well capacitance at A and XN set the second pole of the X loop. Well tied to XN} 540 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -260 0 0 {name=MI2N l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -290 0 1 {name=l213 lab=DN}
+C {lab_pin.sym} 480 -260 0 0 {name=l214 lab=VBN}
+C {lab_pin.sym} 520 -230 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 520 -260 0 1 {name=l216 lab=VSS}
+T {two sink units set the follower current} 540 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -160 0 0 {name=MM2NC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -190 0 1 {name=l25 lab=XN}
-C {lab_pin.sym} 480 -160 0 0 {name=l26 lab=VCN}
-C {lab_pin.sym} 520 -130 0 1 {name=l27 lab=N2N}
-C {lab_pin.sym} 520 -160 0 1 {name=l28 lab=VSS}
-T {twice the W/L of four cascode units, so the shunt keeps its VDSAT at slow} 540 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=MM2N l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -90 0 1 {name=l29 lab=N2N}
-C {lab_pin.sym} 480 -60 0 0 {name=l30 lab=DN}
-C {lab_pin.sym} 520 -30 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 520 -60 0 1 {name=l32 lab=VSS}
-T {shunt, 40 uA standing and 13 to 67 uA with the tone} 540 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -190 0 1 {name=l217 lab=XN}
+C {lab_pin.sym} 480 -160 0 0 {name=l218 lab=VCX}
+C {lab_pin.sym} 520 -130 0 1 {name=l219 lab=N2N}
+C {lab_pin.sym} 520 -160 0 1 {name=l220 lab=VSS}
+T {cascode on VCX, which rises with the degeneration drop} 540 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=MM2N l=1.25u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -90 0 1 {name=l221 lab=N2N}
+C {lab_pin.sym} 480 -60 0 0 {name=l222 lab=DN}
+C {lab_pin.sym} 520 -30 0 1 {name=l223 lab=S2N}
+C {lab_pin.sym} 520 -60 0 1 {name=l224 lab=VSS}
+T {shunt, 40 uA standing. Moderate inversion over 2 kOhm, so dVT reaches the current at about half its gm/ID} 540 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RS2N w=4e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 30 0 1 {name=l225 lab=S2N}
+C {lab_pin.sym} 500 90 0 1 {name=l226 lab=VSS}
+T {2 kOhm, 80 mV at 40 uA. Wide, so its own mismatch stays under that of the pair} 530 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -160 0 0 {name=MM3NC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -190 0 1 {name=l33 lab=P1}
-C {lab_pin.sym} 780 -160 0 0 {name=l34 lab=VCN}
-C {lab_pin.sym} 820 -130 0 1 {name=l35 lab=N3N}
-C {lab_pin.sym} 820 -160 0 1 {name=l36 lab=VSS}
-T {as MM2NC} 840 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 0 0 {name=MM3N l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -90 0 1 {name=l37 lab=N3N}
-C {lab_pin.sym} 780 -60 0 0 {name=l38 lab=DN}
-C {lab_pin.sym} 820 -30 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 820 -60 0 1 {name=l40 lab=VSS}
-T {copy of MM2N} 840 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -190 0 1 {name=l227 lab=XP}
+C {lab_pin.sym} 780 -160 0 0 {name=l228 lab=VCX}
+C {lab_pin.sym} 820 -130 0 1 {name=l229 lab=N3N}
+C {lab_pin.sym} 820 -160 0 1 {name=l230 lab=VSS}
+T {as MM2NC. Sinks the XN copy from XP, where the XP shunt turns it round} 840 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 0 0 {name=MM3N l=1.25u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -90 0 1 {name=l231 lab=N3N}
+C {lab_pin.sym} 780 -60 0 0 {name=l232 lab=DN}
+C {lab_pin.sym} 820 -30 0 1 {name=l233 lab=S3N}
+C {lab_pin.sym} 820 -60 0 1 {name=l234 lab=VSS}
+T {copy of MM2N, placed with it in common centroid} 840 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 60 0 0 {name=RS3N w=4e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 30 0 1 {name=l235 lab=S3N}
+C {lab_pin.sym} 800 90 0 1 {name=l236 lab=VSS}
+T {as RS2N} 830 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -360 0 0 {name=CCN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -390 0 1 {name=l41 lab=DN}
-C {lab_pin.sym} 800 -330 0 1 {name=l42 lab=XN}
-T {40 fF Miller capacitor, splits the DN and XN poles. Kept small, because XN lags IN by the stage's closed-loop pole. Its current returns through MM1N, so the copy stays exact} 830 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -390 0 1 {name=l237 lab=DN}
+C {lab_pin.sym} 800 -330 0 1 {name=l238 lab=XN}
+T {40 fF Miller capacitor. Its current returns through MM1N, so the copy stays exact} 830 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -260 0 0 {name=MCLN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -290 0 1 {name=l43 lab=DN}
-C {lab_pin.sym} 780 -260 0 0 {name=l44 lab=ENHB}
-C {lab_pin.sym} 820 -230 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 820 -260 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 820 -290 0 1 {name=l239 lab=DN}
+C {lab_pin.sym} 780 -260 0 0 {name=l240 lab=ENHB}
+C {lab_pin.sym} 820 -230 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 820 -260 0 1 {name=l242 lab=VSS}
 T {holds the shunt and its copy off in power-down} 840 -280 0 0 0.2 0.2 {}
 
-T {turnaround of the XN copy} 1200 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -560 0 0 {name=MM4 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -590 0 1 {name=l47 lab=AVDD}
-C {lab_pin.sym} 1280 -560 0 0 {name=l48 lab=P1}
-C {lab_pin.sym} 1320 -530 0 1 {name=l49 lab=P2}
-C {lab_pin.sym} 1320 -560 0 1 {name=l50 lab=AVDD}
-T {W/L of five PMOS units at half their length, so the mirror pole sits near 400 MHz} 1340 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -460 0 0 {name=MM4C l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -490 0 1 {name=l51 lab=P2}
-C {lab_pin.sym} 1280 -460 0 0 {name=l52 lab=VCP}
-C {lab_pin.sym} 1320 -430 0 1 {name=l53 lab=P1}
-C {lab_pin.sym} 1320 -460 0 1 {name=l54 lab=P2}
-T {low-voltage cascode, the diode is taken from its drain} 1340 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -560 0 0 {name=MM5 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -590 0 1 {name=l55 lab=AVDD}
-C {lab_pin.sym} 1580 -560 0 0 {name=l56 lab=P1}
-C {lab_pin.sym} 1620 -530 0 1 {name=l57 lab=P3}
-C {lab_pin.sym} 1620 -560 0 1 {name=l58 lab=AVDD}
-T {as MM4} 1640 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -460 0 0 {name=MM5C l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -490 0 1 {name=l59 lab=P3}
-C {lab_pin.sym} 1580 -460 0 0 {name=l60 lab=VCP}
-C {lab_pin.sym} 1620 -430 0 1 {name=l61 lab=Z}
-C {lab_pin.sym} 1620 -460 0 1 {name=l62 lab=P3}
-T {as MM4C, sources 40 uA plus the XN current into Z} 1640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -360 0 0 {name=MCLP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -390 0 1 {name=l63 lab=AVDD}
-C {lab_pin.sym} 1280 -360 0 0 {name=l64 lab=ENH}
-C {lab_pin.sym} 1320 -330 0 1 {name=l65 lab=P1}
-C {lab_pin.sym} 1320 -360 0 1 {name=l66 lab=AVDD}
-T {holds the mirror off in power-down} 1340 -380 0 0 0.2 0.2 {}
-
 T {XP stage} 400 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 160 0 0 {name=MI1P l=2u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 130 0 1 {name=l67 lab=AVDD}
-C {lab_pin.sym} 480 160 0 0 {name=l68 lab=VBP}
-C {lab_pin.sym} 520 190 0 1 {name=l69 lab=SP1}
-C {lab_pin.sym} 520 160 0 1 {name=l70 lab=AVDD}
-T {as MI1N, so the standing currents of the two copies match} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 260 0 0 {name=MI1PC l=1u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 230 0 1 {name=l71 lab=SP1}
-C {lab_pin.sym} 480 260 0 0 {name=l72 lab=VCP}
-C {lab_pin.sym} 520 290 0 1 {name=l73 lab=XP}
-C {lab_pin.sym} 520 260 0 1 {name=l74 lab=SP1}
-T {as MI1NC} 540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 360 0 0 {name=MM1P l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 330 0 1 {name=l75 lab=XP}
-C {lab_pin.sym} 480 360 0 0 {name=l76 lab=A}
-C {lab_pin.sym} 520 390 0 1 {name=l77 lab=DP}
-C {lab_pin.sym} 520 360 0 1 {name=l78 lab=XP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 160 0 0 {name=MI1P l=2u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 130 0 1 {name=l243 lab=AVDD}
+C {lab_pin.sym} 480 160 0 0 {name=l244 lab=VBP}
+C {lab_pin.sym} 520 190 0 1 {name=l245 lab=SP1}
+C {lab_pin.sym} 520 160 0 1 {name=l246 lab=AVDD}
+T {ten PMOS units, 100 uA: the follower, the XN copy and the XP shunt} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 260 0 0 {name=MI1PC l=1u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 230 0 1 {name=l247 lab=SP1}
+C {lab_pin.sym} 480 260 0 0 {name=l248 lab=VCP}
+C {lab_pin.sym} 520 290 0 1 {name=l249 lab=XP}
+C {lab_pin.sym} 520 260 0 1 {name=l250 lab=SP1}
+T {ten cascode units} 540 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 360 0 0 {name=MM1P l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 330 0 1 {name=l251 lab=XP}
+C {lab_pin.sym} 480 360 0 0 {name=l252 lab=A}
+C {lab_pin.sym} 520 390 0 1 {name=l253 lab=DP}
+C {lab_pin.sym} 520 360 0 1 {name=l254 lab=XP}
 T {as MM1N, well tied to XP} 540 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 460 0 0 {name=MI2P l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 1 {name=l79 lab=DP}
-C {lab_pin.sym} 480 460 0 0 {name=l80 lab=VBN}
-C {lab_pin.sym} 520 490 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 520 460 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 460 0 0 {name=MI2P l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 430 0 1 {name=l255 lab=DP}
+C {lab_pin.sym} 480 460 0 0 {name=l256 lab=VBN}
+C {lab_pin.sym} 520 490 0 1 {name=l257 lab=VSS}
+C {lab_pin.sym} 520 460 0 1 {name=l258 lab=VSS}
 T {as MI2N} 540 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 560 0 0 {name=MM2PC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 530 0 1 {name=l83 lab=XP}
-C {lab_pin.sym} 480 560 0 0 {name=l84 lab=VCN}
-C {lab_pin.sym} 520 590 0 1 {name=l85 lab=N2P}
-C {lab_pin.sym} 520 560 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 520 530 0 1 {name=l259 lab=XP}
+C {lab_pin.sym} 480 560 0 0 {name=l260 lab=VCX}
+C {lab_pin.sym} 520 590 0 1 {name=l261 lab=N2P}
+C {lab_pin.sym} 520 560 0 1 {name=l262 lab=VSS}
 T {as MM2NC} 540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 660 0 0 {name=MM2P l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 630 0 1 {name=l87 lab=N2P}
-C {lab_pin.sym} 480 660 0 0 {name=l88 lab=DP}
-C {lab_pin.sym} 520 690 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 520 660 0 1 {name=l90 lab=VSS}
-T {as MM2N, 27 to 53 uA with the tone} 540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 660 0 0 {name=MM2P l=1.25u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 630 0 1 {name=l263 lab=N2P}
+C {lab_pin.sym} 480 660 0 0 {name=l264 lab=DP}
+C {lab_pin.sym} 520 690 0 1 {name=l265 lab=S2P}
+C {lab_pin.sym} 520 660 0 1 {name=l266 lab=VSS}
+T {as MM2N, 35 uA standing. Carries the XP current less the XN copy} 540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 780 0 0 {name=RS2P w=4e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 750 0 1 {name=l267 lab=S2P}
+C {lab_pin.sym} 500 810 0 1 {name=l268 lab=VSS}
+T {as RS2N} 530 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 560 0 0 {name=MM3PC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 530 0 1 {name=l91 lab=Z}
-C {lab_pin.sym} 780 560 0 0 {name=l92 lab=VCN}
-C {lab_pin.sym} 820 590 0 1 {name=l93 lab=N3P}
-C {lab_pin.sym} 820 560 0 1 {name=l94 lab=VSS}
-T {as MM2NC, sinks 40 uA plus the XP current from Z} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 660 0 0 {name=MM3P l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 1 {name=l95 lab=N3P}
-C {lab_pin.sym} 780 660 0 0 {name=l96 lab=DP}
-C {lab_pin.sym} 820 690 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 820 660 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 820 530 0 1 {name=l269 lab=Z}
+C {lab_pin.sym} 780 560 0 0 {name=l270 lab=VCX}
+C {lab_pin.sym} 820 590 0 1 {name=l271 lab=N3P}
+C {lab_pin.sym} 820 560 0 1 {name=l272 lab=VSS}
+T {as MM2NC, sinks 40 uA plus the XP shunt's signal from Z} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 660 0 0 {name=MM3P l=1.25u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l273 lab=N3P}
+C {lab_pin.sym} 780 660 0 0 {name=l274 lab=DP}
+C {lab_pin.sym} 820 690 0 1 {name=l275 lab=S3P}
+C {lab_pin.sym} 820 660 0 1 {name=l276 lab=VSS}
 T {copy of MM2P} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 360 0 0 {name=CCP model=cap_cmim w=11.4e-6 l=11.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 330 0 1 {name=l99 lab=DP}
-C {lab_pin.sym} 800 390 0 1 {name=l100 lab=XP}
-T {200 fF Miller capacitor, which the Z path in this loop needs. Its current returns through MM1P} 830 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=RS3P w=4e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 750 0 1 {name=l277 lab=S3P}
+C {lab_pin.sym} 800 810 0 1 {name=l278 lab=VSS}
+T {as RS2N} 830 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 360 0 0 {name=CCP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 330 0 1 {name=l279 lab=DP}
+C {lab_pin.sym} 800 390 0 1 {name=l280 lab=XP}
+T {300 fF Miller capacitor, which the Z path in this loop needs for 50 deg. Its current returns through MM1P} 830 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 460 0 0 {name=MCLPD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 430 0 1 {name=l101 lab=DP}
-C {lab_pin.sym} 780 460 0 0 {name=l102 lab=ENHB}
-C {lab_pin.sym} 820 490 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 820 460 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 820 430 0 1 {name=l281 lab=DP}
+C {lab_pin.sym} 780 460 0 0 {name=l282 lab=ENHB}
+C {lab_pin.sym} 820 490 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 820 460 0 1 {name=l284 lab=VSS}
 T {as MCLN} 840 440 0 0 0.2 0.2 {}
+
+T {Z source and cascode bias} 1200 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -560 0 0 {name=MZ l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -590 0 1 {name=l285 lab=AVDD}
+C {lab_pin.sym} 1280 -560 0 0 {name=l286 lab=VBP}
+C {lab_pin.sym} 1320 -530 0 1 {name=l287 lab=SZ}
+C {lab_pin.sym} 1320 -560 0 1 {name=l288 lab=AVDD}
+T {three PMOS units, 30 uA. MM3P sinks 35 uA at rest, so 5 uA runs from XP through R2 and holds Z 0.16 V below XP, which keeps the buffer out of AVDD at slow} 1340 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -460 0 0 {name=MZC l=1u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -490 0 1 {name=l289 lab=SZ}
+C {lab_pin.sym} 1280 -460 0 0 {name=l290 lab=VCP}
+C {lab_pin.sym} 1320 -430 0 1 {name=l291 lab=Z}
+C {lab_pin.sym} 1320 -460 0 1 {name=l292 lab=SZ}
+T {three cascode units, so Z sees no output conductance beside R2} 1340 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -560 0 0 {name=MB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -590 0 1 {name=l293 lab=AVDD}
+C {lab_pin.sym} 1580 -560 0 0 {name=l294 lab=VBP}
+C {lab_pin.sym} 1620 -530 0 1 {name=l295 lab=SB}
+C {lab_pin.sym} 1620 -560 0 1 {name=l296 lab=AVDD}
+T {one PMOS unit, 10 uA} 1640 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -460 0 0 {name=MBC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -490 0 1 {name=l297 lab=SB}
+C {lab_pin.sym} 1580 -460 0 0 {name=l298 lab=VCP}
+C {lab_pin.sym} 1620 -430 0 1 {name=l299 lab=VCX}
+C {lab_pin.sym} 1620 -460 0 1 {name=l300 lab=SB}
+T {one cascode unit} 1640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -360 0 0 {name=MBD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -390 0 1 {name=l301 lab=VCX}
+C {lab_pin.sym} 1580 -360 0 0 {name=l302 lab=VCX}
+C {lab_pin.sym} 1620 -330 0 1 {name=l303 lab=RB}
+C {lab_pin.sym} 1620 -360 0 1 {name=l304 lab=VSS}
+T {narrow diode, one cascode VGS plus the shunts' VDSAT} 1640 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -240 0 0 {name=RB w=2e-6 l=62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -270 0 1 {name=l305 lab=RB}
+C {lab_pin.sym} 1600 -210 0 1 {name=l306 lab=VSS}
+T {four times RS2N at a quarter of its current, so VCX follows the degeneration drop over process} 1630 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -360 0 0 {name=MCLB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -390 0 1 {name=l307 lab=VCX}
+C {lab_pin.sym} 1280 -360 0 0 {name=l308 lab=ENHB}
+C {lab_pin.sym} 1320 -330 0 1 {name=l309 lab=VSS}
+C {lab_pin.sym} 1320 -360 0 1 {name=l310 lab=VSS}
+T {holds VCX low in power-down} 1340 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -120 0 0 {name=CVX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -150 0 1 {name=l301 lab=VCX}
+C {lab_pin.sym} 1600 -90 0 1 {name=l302 lab=VSS}
+T {0.6 pF, holds the four cascode gates still, because VCX comes from a 10 uA diode} 1630 -130 0 0 0.2 0.2 {}
 
 T {R1 and R2, five equal rppd units} 1200 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R1 w=2e-6 l=61.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -207,23 +237,3 @@ C {sg13g2_pr/rppd.sym} 1600 560 0 0 {name=R2D w=2e-6 l=61.64e-6 model=rppd body=
 C {lab_pin.sym} 1600 530 0 1 {name=l113 lab=R2CD}
 C {lab_pin.sym} 1600 590 0 1 {name=l114 lab=Z}
 
-T {wire estimates} 1200 700 0 0 0.3 0.3 {}
-C {capa.sym} 1300 800 0 0 {name=CW1 value=15f}
-C {lab_pin.sym} 1300 770 0 1 {name=l115 lab=XN}
-C {lab_pin.sym} 1300 830 0 1 {name=l116 lab=VSS}
-C {capa.sym} 1400 800 0 0 {name=CW2 value=15f}
-C {lab_pin.sym} 1400 770 0 1 {name=l117 lab=XP}
-C {lab_pin.sym} 1400 830 0 1 {name=l118 lab=VSS}
-C {capa.sym} 1500 800 0 0 {name=CW3 value=10f}
-C {lab_pin.sym} 1500 770 0 1 {name=l119 lab=Z}
-C {lab_pin.sym} 1500 830 0 1 {name=l120 lab=VSS}
-C {capa.sym} 1600 800 0 0 {name=CW4 value=20f}
-C {lab_pin.sym} 1600 770 0 1 {name=l121 lab=CAP}
-C {lab_pin.sym} 1600 830 0 1 {name=l122 lab=VSS}
-C {capa.sym} 1700 800 0 0 {name=CW5 value=10f}
-C {lab_pin.sym} 1700 770 0 1 {name=l123 lab=A}
-C {lab_pin.sym} 1700 830 0 1 {name=l124 lab=VSS}
-C {capa.sym} 1800 800 0 0 {name=CW6 value=10f}
-C {lab_pin.sym} 1800 770 0 1 {name=l125 lab=P1}
-C {lab_pin.sym} 1800 830 0 1 {name=l126 lab=VSS}
-T {10 to 20 fF for each run between the stages, R1, R2 and the capacitor array} 1200 870 0 0 0.2 0.2 {}

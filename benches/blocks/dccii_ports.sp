@@ -16,7 +16,7 @@ xvcm   avdd 0 enhb vbn vcn vcm vcmref
 .param ay=0 an=0 ap=0 acap=0 az=0
 vsig   sig vcm dc 0 ac {ay}
 rsig   sig in 100
-xdut   avdd 0 in xn xp cap z vbn vcn vbp vcp enh enhb dccii
+xdut   avdd 0 in xn xp cap z vbn vbp vcp enh enhb dccii
 cbcap  cap capac 1
 vcap   capac 0 dc 0 ac {acap}
 cbz    z zac 1
