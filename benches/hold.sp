@@ -12,8 +12,7 @@
 * its zero crossing at 6 us.
 vavdd  avdd  0 pwl(0 0 1u {vdd})
 vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
-xiref  irefo bench_iref
-viref  irefo iref 0
+xiref  iref  bench_iref
 bsig   sig vcm v = 0.3*sin(2*pi*1e6*time)*u(6e-6 - time)
 rsig   sig in 100
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n 96)

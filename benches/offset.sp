@@ -8,8 +8,7 @@
 * VSG drops out of the figure.
 vavdd     avdd  0 {vdd}
 vdvdd     dvdd  0 {dvdd}
-xiref     irefo bench_iref
-viref     irefo iref 0
+xiref     iref  bench_iref
 vsig      sig vcm 0
 rsig      sig in 100
 ven_core  en_core_drive 0 {dvdd}

@@ -8,8 +8,7 @@
 * Default trim code, because the harmonics do not depend on it.
 vavdd  avdd  0 pwl(0 0 1u {vdd})
 vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
-xiref  irefo bench_iref
-viref  irefo iref 0
+xiref  iref  bench_iref
 vsig   sig vcm sin(0 0.3 1meg)
 rsig   sig in 100
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)

@@ -9,8 +9,8 @@ from pathlib import Path
 from measure import tone, waves
 
 FREQUENCY = 1e6
-ENABLE_AFTER = 10e-6
-STEADY_START = 22e-6
+ENABLE_AFTER = 8e-6
+STEADY_START = 16e-6
 STEP = 5e-9
 
 

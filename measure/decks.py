@@ -32,7 +32,7 @@ def supplies(ramp=False):
         head, avdd, dvdd = "supplies", "{vdd}", "{dvdd}"
     return (f"\n* {head}, IREF from a PMOS source on its own supply\n"
             f"vavdd  avdd  0 {avdd}\nvdvdd  dvdd  0 {dvdd}\n"
-            "xiref  irefo bench_iref\nviref  irefo iref 0\ncout   out 0 2p\n")
+            "xiref  iref bench_iref\ncout   out 0 2p\n")
 
 
 def logic_input(name, value):

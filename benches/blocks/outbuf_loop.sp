@@ -10,8 +10,7 @@
 * ---------------------------------------------------------------- bias
 vavdd  avdd        0 {vdd}
 vbias  avdd_bias   0 {vdd}
-xiref  iref_drive  bench_iref
-viref  iref_drive  iref 0
+xiref  iref        bench_iref
 venh   enh_drive   0 {vdd}
 renh   enh_drive   enh 1k
 venhb  enhb_drive  0 0

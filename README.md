@@ -9,7 +9,8 @@ Herencsar, Vrba), sections 2 and 3. R1 (8 kOhm), R2 (32 kOhm, four R1 units)
 and one grounded capacitor complete it, so H(s) = (1 - sCR1)/(1 + sCR1). The
 capacitor is trimmed by a 3-bit code, found once per process corner at 27 C
 and 3.3 V. A wake-up sequencer brings the macro from power-down to a settled
-output within microseconds.
+output within microseconds. The DCCII core with R1 and R2 is drawn in Magic
+and every bench simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -17,7 +18,7 @@ The signal path and its control are shown below.
 
 ```
                   AVDD 3.0 to 3.6 V                        DVDD 1.2 V
-  IREF ---> biasgen ---VBN VCN VBP VCP---> dccii, outbuf, vcmref
+  IREF ---> biasgen ---VBN VCN VBP VCP---> dccii, outbuf
   EN, CLK ---> wakeseq (kit cells) ---> lvshift x3 ---> bias on, hold, release
                   '---> READY
   TRIM[2:0] ---------------------------> lvshift x3 ---> captrim switches
@@ -32,14 +33,14 @@ The signal path and its control are shown below.
 The blocks are listed in the following table. Every leaf cell is an xschem
 schematic in sg13_hv devices, the level above is hand-written SPICE
 (spice/apf.spice), and the sequencer is SystemVerilog synthesised by Yosys onto
-the kit's standard cells.
+the kit's standard cells. The dccii is also drawn by layout/dccii.tcl.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
-| dccii   | input follower, two super-source-follower X stages, mirrors into Z, R1, R2 | xschem/dccii.sch    |
+| dccii   | input follower, two super-source-follower X stages, degenerated copies into XP and Z, R1, R2 | xschem/dccii.sch, layout/dccii.tcl |
 | outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch |
 | biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch  |
-| vcmref  | switched rhigh string with replica diodes, follower, cap_cmim decoupling  | xschem/vcmref.sch   |
+| vcmref  | switched rhigh string with replica diodes, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch   |
 | captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch |
 | lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs             | xschem/lvshift.sch  |
@@ -49,84 +50,102 @@ the kit's standard cells.
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md). Every figure comes from the schematic, with
-the kit's junction areas and estimated wire loads. No figure comes from an
-extracted layout yet, because the core is not drawn. Rows that are not met,
-and parts that are not built, are listed in signoff/pending.
+build/signoff/apf/spec/table.md), as run by `.ci/run`. The dccii is the
+extracted layout (capacitance only) in every bench, and the other cells are
+schematics with the kit's junction areas and estimated wire loads. A row that
+is not met, and a part that is not built, stands in signoff/pending.
 
-| row               | limit              | tt                | slow      | fast      | source    |
-|-------------------|--------------------|-------------------|-----------|-----------|-----------|
-| phase             | 85 to 95 deg       | 89.05 deg         | 94.18 deg | 88.73 deg | schematic |
-| magnitude         | at most 1.0 dB     | 0.72 dB, worst of 10 samples |  |          | schematic |
-| thd               | below -46 dB       | -57.1 dB          | -50.2 dB  | -53.1 dB  | schematic |
-| active_current    | at most 400 uA     | 312.8 uA          |           |           | schematic |
-| powerdown_current | at most 1 uA       | 0.231 uA          | 0.157 uA  | 0.755 uA  | schematic |
-| wakeup            | at most 3 us       | 2.74 us           | 2.74 us   | 2.74 us   | schematic |
-| hold_droop, 85 C  | at most 50 mV      | 20.0 mV           | 22.2 mV   | 26.0 mV   | schematic |
-| function_typ      | 85 to 95 deg       | 89.10 deg         |           |           | schematic |
-| function          | 85 to 95 deg       | 89.10 deg         | 94.24 deg | 88.80 deg | schematic |
-| stability         | at least 45 deg    | 49.3 deg          | 51.6 deg  | 48.3 deg  | schematic |
-| logic_bench       | 0 failures         | 0                 |           |           | RTL and gates |
-| noise, stretch    | at most 45 nV/rtHz | 136.5 nV/rtHz     |           |           | schematic |
-| offset, stretch   | sigma at most 5 mV | 22.4 mV, 30 samples |         |           | schematic |
-| model_agreement   | at most 2 deg      | not built         |           |           | model     |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | flow |
+| row               | limit              | tt            | slow          | fast          | source           | met |
+|-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
+| phase             | 85 to 95 deg       | 88.93 deg     | 93.99 deg     | 88.66 deg     | extracted core   | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.73 dB | 0.83 dB    | 0.76 dB       | extracted core   | yes |
+| thd               | below -46 dB       | -59.5 dB      | -51.3 dB      | -57.7 dB      | extracted core   | yes |
+| active_current    | at most 400 uA     | 330.8 uA      |               |               | extracted core   | yes |
+| powerdown_current | at most 1 uA       | PD_TT         | PD_SLOW       | PD_FAST       | extracted core   | PD_MET |
+| wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted core   | yes |
+| hold_droop, 85 C  | at most 50 mV      | 17.0 mV       | 19.1 mV       | 23.5 mV       | extracted core   | yes |
+| function_typ      | 85 to 95 deg       | 88.92 deg     |               |               | extracted core   | yes |
+| function          | 85 to 95 deg       | FN_TT         | FN_SLOW       | FN_FAST       | extracted core   | FN_MET |
+| stability         | at least 45 deg    | 51.0 deg      | 51.2 deg      | 49.3 deg      | extracted core   | yes |
+| logic_bench       | 0 failures         | 0             |               |               | RTL and gates    | yes |
+| noise, stretch    | at most 45 nV/rtHz | 126.3 nV/rtHz |               |               | extracted core   | no  |
+| offset, stretch   | sigma at most 5 mV | 13.2 mV, 30 samples |         |               | extracted core   | no  |
+| model_agreement   | at most 2 deg      | not built     |               |               | model            | no  |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | flow | no |
 
-The magnitude row is judged on ten fixed-seed mismatch samples at tt, as the
-specification binds it. The powerdown_current row takes the larger of the
-means before and after an active spell. The project's own row phase_samples
-(`signoff run signoff/apf_phase.toml`) gives the phase after trim of five
-mismatch samples at each corner below, and it is not met.
+The project's own configuration signoff/apf_phase.toml gives the phase after
+trim of five mismatch samples at the trim's ends (row phase_samples), and the
+least saturation margin of the core at the crossings (row headroom), both on
+the extracted core.
 
-| corner        | process, supply, temperature, passives | samples            | outside 85 to 95 deg |
-|---------------|-----------------------------------------|--------------------|----------------------|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 92.27 to 95.55 deg | 1 of 5               |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 86.90 to 89.89 deg | none                 |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 93.87 to 96.68 deg | 4 of 5               |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 85.24 to 88.85 deg | none                 |
+| corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
+|---------------|-----------------------------------------|--------------------|----------|-----|
+| slow          | ss, 3.0 V, -40 C, wcs                   | 93.86 to 94.19 deg | 109 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 88.53 to 88.83 deg | 128 mV   | yes |
+| fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 95.52 to 95.86 deg | 134 mV   | no, phase above 95 deg |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.89 to 87.19 deg | 104 mV   | yes |
+
+The drawn core (signoff/dccii.toml) is clean in the kit's DRC, matches its
+schematic in LVS, and gives 88.93, 93.99 and 88.66 deg in the phase row at
+tt, slow and fast with the other cells as schematics. It covers 14,532 um2
+(104.4 by 139.2 um) and is shown in doc/dccii_layout.png.
 
 ## 3 Use
 
-The EDA tools (ngspice, xschem, Yosys, Icarus Verilog) and the kit under
-PDK_ROOT come with the machine. The Python packages are installed and the main
-job is run by the commands below.
+The EDA tools (ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog)
+and the kit under PDK_ROOT come with the machine. The Python packages are
+installed and the main job is run by the commands below.
 
 ```
 python3 -m pip install -r requirements.txt
 make sim CORNER=typ
 ```
 
-The measurement and trim code is tested by the next command.
+The measurement, trim, loop and layout-rule code is tested by the next
+command.
 
 ```
 make test
 ```
 
-Further targets are `make trim CORNER=slow` (the code nearest 90 degrees with
-the phase before and after trim), `make blocks CORNER=tt` (the block benches)
-and `make logic-bench` (the sequencer's Icarus bench). The targets `make
-layout`, `make model`, `make sweep` and `make logic` (with the OpenROAD flow)
-are not built yet and stop with an error.
+The further targets are listed below.
+
+| target                 | what it does                                                              |
+|------------------------|---------------------------------------------------------------------------|
+| make trim CORNER=slow  | the code nearest 90 degrees, with the phase before and after trim         |
+| make layout            | draws the core, writes build/gds/dccii.gds, runs DRC, LVS, extraction and the phase row, then the own rule script |
+| make rules             | the own rule script (LU.b and the wide-line spacing) on the drawn core    |
+| make layout-plot       | redraws doc/dccii_layout.png from the GDS                                 |
+| make blocks CORNER=tt  | the block benches                                                         |
+| make match             | the device-pair and DCCII port benches with 30 mismatch samples at tt     |
+| make logic-bench       | the sequencer's Icarus bench                                              |
+
+The targets `make model`, `make sweep` and `make logic` (with the OpenROAD
+flow) are not built yet and stop with an error.
 
 ## 4 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
 specification at its corners (`signoff help`). `.ci/run` builds everything from
-source, runs the tests and then `signoff run` on every configuration in
-signoff/. Only a run whose last line is SIGNOFF PASS is signed off. A last line
-of SIGNOFF OPEN means that everything that failed is on the pending list,
-which CI prints.
+source, runs the tests and the own rule script, then `signoff run` on every
+configuration in signoff/, and prints its run time. Only a run whose last
+line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
+everything that failed is on the pending list, which CI prints.
 
-The configuration signoff/apf.toml holds the locked rows of the specification.
-The configuration signoff/apf_phase.toml is the project's own. It samples the
-phase after trim with fixed-seed mismatch at slow, fast and the two crossings
-of passives against temperature, where the trim saturates.
+The configurations are listed below.
+
+| configuration          | kind   | what it judges                                                          |
+|------------------------|--------|-------------------------------------------------------------------------|
+| signoff/apf.toml       | models | the locked rows of the specification, on the extracted core             |
+| signoff/dccii.toml     | analog | DRC, LVS and extraction of the drawn core, and its locked phase row     |
+| signoff/apf_phase.toml | models | the project's rows phase_samples and headroom at the trim's ends and the crossings |
 
 ## 5 Block benches
 
 The block benches carry no row. They are run by `make blocks CORNER=tt` or one
 at a time by `signoff sim signoff/apf.toml BENCH --corner CORNER`, and the
-figures below come from those runs on the schematic.
+figures below come from those runs.
 
 The thick-oxide devices were read by the devhv bench (NMOS 4u/2u and PMOS
 8u/2u, VDS of 1.5 V, threshold at 100 nA times W/L) at the three corners.
@@ -137,31 +156,36 @@ The thick-oxide devices were read by the devhv bench (NMOS 4u/2u and PMOS
 | slow   | 679 mV   | 990 mV            | 6.57 /V             | 814 mV   | 1146 mV           | 5.19 /V             |
 | fast   | 465 mV   | 843 mV            | 5.49 /V             | 565 mV   | 985 mV            | 4.21 /V             |
 
-The DCCII port bench (dccii_ports, tt) gives the port gains and resistances
-of the core with its real neighbours.
+The DCCII port bench (dccii_ports, tt, extracted core) gives the port gains
+and resistances of the core with its real neighbours.
 
-| figure                                  | tt           |
-|-----------------------------------------|--------------|
-| bN, bP (XN and XP against Y)            | 0.9870, 0.9886 |
-| aN, aP (Z current against XN and XP)    | 1.0011, 0.9982 |
-| phase of aN, aP at 1 MHz                | -0.41, -0.25 deg |
-| rXN, rXP at 1 MHz (real part)           | 17.8, 18.6 Ohm |
-| R1 with rXN                             | 8018 Ohm     |
-| balance error e                         | -0.24 %      |
+| figure                                  | tt               |
+|-----------------------------------------|------------------|
+| bN, bP (XN and XP against Y)            | 0.9819, 0.9940   |
+| aN, aP (Z current against XN and XP)    | 0.9872, 0.9933   |
+| phase of aN, aP at 1 MHz                | -1.14, -0.56 deg |
+| rXN, rXP at 1 MHz (real part)           | 53.5, 60.2 Ohm   |
+| R1 with rXN                             | 8054 Ohm         |
+| balance error e                         | -1.59 %          |
 
-The operating-point bench (dccii_op, slow, Y at 1.2 V and 1.8 V) gives the
-least margin of VDS over VDSAT of every saturated device in the core, 80.7 mV
-with Y at 1.2 V and 90.3 mV with Y at 1.8 V, with Z at 1.351 V and 1.942 V.
+The same bench with 30 mismatch samples, and the device-pair bench, are in
+doc/matching.md with the magnitude budget.
 
-The reference bench (vcmref) gives VCM against AVDD/2. The error at slow and
-fast is larger than the replica diodes were meant to leave, and is listed in
-signoff/pending.
+The operating-point bench (op, slow, Y at 1.2 V and 1.8 V, extracted core)
+gives the least margin of VDS over VDSAT of every MOS device of the core,
+110 mV with Y at 1.2 V and 109 mV with Y at 1.8 V, with Z at 1.348 V and
+1.940 V. It finds the devices by model and terminal, so it reads the extracted
+netlist as well as the schematic.
 
-| corner | VCM     | VCM - AVDD/2 |
-|--------|---------|--------------|
-| tt     | 1.641 V | -9.1 mV      |
-| slow   | 1.419 V | -81.5 mV     |
-| fast   | 1.897 V | +96.9 mV     |
+The reference bench (vcmref) gives VCM against AVDD/2, the current of the
+cell, its output resistance at 1 kHz and the settling of VCM to 1 mV after
+ENHB falls. The crossings are in doc/crossings.md.
+
+| corner | VCM     | VCM - AVDD/2 | current  | output resistance | settling |
+|--------|---------|--------------|----------|-------------------|----------|
+| tt     | 1.649 V | -1.4 mV      | 13.5 uA  | 10.7 kOhm         | 123 ns   |
+| slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 184 ns   |
+| fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 106 ns   |
 
 The buffer benches (outbuf_hd2 and outbuf_loop) drive the buffer from 16 kOhm
 with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt
@@ -178,4 +202,6 @@ corner moved to 85 C (`--at temp=85`).
 
 Each design failure found on the way is kept in doc/notes/ with its cause and
 fix. The review of the plan and the test or run that covers each finding are
-in doc/design_review.rst.
+in doc/design_review.rst. The matching of the devices and of the core, and
+the magnitude budget, are in doc/matching.md, and the runs of each block at
+the crossings of the ranges are in doc/crossings.md.

@@ -26,6 +26,17 @@ slow with the supply-side reading gave these results.
 ## Outcome
 
 The CLK edges are 1 ns by the architecture, and a shorter step saved little,
-so the bench fixture went back to the 0 V source on the IREF node and the
-whole-macro transients stay at a 0.5 ns step. EN stays 20 ns after a CLK
-edge. The collapse on CLK edges with a 1 ns step is not understood.
+so the whole-macro transients stay at a 0.5 ns step, and EN stays 20 ns after
+a CLK edge. The collapse on CLK edges with a 1 ns step is not understood.
+
+Even at 0.5 ns, the first whole sign-off run of the redesigned core stopped
+the tone bench at slow on the IREF node and the pd bench at tt on the
+mirror's gate node, and a later run of the shortened wake bench at slow
+stopped on the IREF node. The bench fixture now decouples the
+mirror's gate by 1 pF, and only the pd and supply benches, which report the
+IREF current, keep the 0 V source in series with IREF.
+
+The pd and wake benches were shortened at the same time, because the whole
+sign-off run took 111 CPU-minutes. The pd bench measures 2 us before and 2 us
+after an active spell of 2 us (12 us in all instead of 18 us), and the wake
+bench sleeps for 4 us instead of 10 us (19 us in all instead of 25 us).

@@ -58,7 +58,9 @@ on the schematic, and the magnitude with `signoff sim signoff/apf.toml ac
 | adopted | copies 20u/1.25u over 2 kOhm, followers at 20 uA, 10u/1u single finger  | 95.62 to 95.99 deg | 87.00 to 87.40 deg | 0.83 dB at slow  | 68.8 and 52.3 deg              |
 
 The mismatch spread is now small (sigma 0.15 degree at slow), so the misses
-are systematic. Attempt 3 met the row, but its magnitude at slow passed 1 dB
+are systematic. On the extracted core the adopted design gives 95.52 to
+95.86 deg at rc_slow_hot and 86.89 to 87.19 deg at rc_fast_cold
+(`signoff run signoff/apf_phase.toml`). Attempt 3 met the row, but its magnitude at slow passed 1 dB
 and its X loops had almost no phase margin, so it could not be kept. The
 margins of attempts 2 and 3 were measured afterwards with the stab bench with
 the same sizes.
