@@ -1,7 +1,7 @@
 * hold.sp    droop of the capacitor node over 100 ms of power-down
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero over 1 us and CNODE starts discharged. The macro

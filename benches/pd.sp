@@ -1,7 +1,7 @@
 * pd.sp    power-down current, before and after an active spell
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero with EN low and CLK running. The macro then wakes

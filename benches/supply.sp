@@ -1,7 +1,7 @@
 * supply.sp    active supply current of the whole macro
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero over 1 us, as at power-up, and EN rises at 2 us.

@@ -1,7 +1,7 @@
 * wake.sp    wake-up from power-down until READY and a settled tone
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero over 1 us, as at power-up. Active from 2 us,

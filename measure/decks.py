@@ -19,7 +19,7 @@ def preamble(header, netlist):
     lines = ["* apf command bench", header.rstrip(), f'.include "{netlist}"']
     lines.append(f'.include "{ROOT / "spice" / "apf.spice"}"')
     lines.append(f'.include "{ROOT / "benches" / "fixture.spice"}"')
-    lines.append(".options method=gear reltol=1e-4")
+    lines.append(".options method=gear reltol=1e-4 vntol=1e-5")
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,6 @@
 * dccii_ports.sp    port gains, X resistances and balance of the DCCII
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- bias
 vavdd  avdd 0 {vdd}

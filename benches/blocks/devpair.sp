@@ -1,5 +1,5 @@
 * devpair.sp    threshold and current-factor matching of hv device pairs
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- pairs
 * Each pair shares its gate and drain sources, so any difference of the two

@@ -4,7 +4,7 @@
 .include $ROOT/build/netlist/outbuf.spice
 .include $ROOT/build/netlist/biasgen.spice
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 .param vdd=3.3
 .param zlevel={vdd/2+0.05} z_ac=0 out_ac=0
 

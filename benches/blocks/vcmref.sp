@@ -1,6 +1,6 @@
 * vcmref.sp    VCM against AVDD/2, loaded by the bench source
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- bias
 vavdd  avdd  0 {vdd}

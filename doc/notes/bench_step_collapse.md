@@ -31,10 +31,15 @@ a CLK edge. The collapse on CLK edges with a 1 ns step is not understood.
 
 Even at 0.5 ns, the first whole sign-off run of the redesigned core stopped
 the tone bench at slow on the IREF node and the pd bench at tt on the
-mirror's gate node, and a later run of the shortened wake bench at slow
-stopped on the IREF node. The bench fixture now decouples the
-mirror's gate by 1 pF, and only the pd and supply benches, which report the
-IREF current, keep the 0 V source in series with IREF.
+mirror's gate node. The bench fixture now decouples the mirror's gate by
+1 pF, and only the pd and supply benches, which report the IREF current, keep
+the 0 V source in series with IREF. The next whole run still stopped the
+tone bench at slow (node clk, on the CLK edge at 3.0 us), the wake bench at
+tt and the hold bench at slow and 85 C. The tone deck of that run at slow
+passed the edge with vntol of 10 uV instead of 1 uV, and with abstol of
+100 pA instead of 1 pA, while a larger iteration limit (itl4 = 100) did not
+help. Every deck now sets vntol=1e-5. The hold droop is a leakage of a few
+pA, so abstol stays at its default.
 
 The pd and wake benches were shortened at the same time, because the whole
 sign-off run took 111 CPU-minutes. The pd bench measures 2 us before and 2 us
