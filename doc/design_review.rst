@@ -218,5 +218,8 @@ section 7) was read by arithmetic once more, and gave these findings.
      - minor
      - EN rises 20 ns after a CLK edge in every bench but wake. A 1 ns step
        still collapsed on later CLK edges at slow, so the step stays at
-       0.5 ns (design note Time step collapse on CLK edges).
-     - CI run time, printed by ``.ci/run``.
+       0.5 ns (design note Time step collapse on CLK edges). The pd and
+       wake benches were shortened instead.
+     - CI run time, printed by ``.ci/run``: 1002 s of wall time on 8 cores
+       and 102 CPU-minutes, which is still above the 60 CPU-minutes aimed
+       at. The wake, thd, tone, pd and hold transients take 92 of them.

@@ -61,11 +61,11 @@ is not met, and a part that is not built, stands in signoff/pending.
 | magnitude, worst of 10 samples | at most 1.0 dB | 0.73 dB | 0.83 dB    | 0.76 dB       | extracted core   | yes |
 | thd               | below -46 dB       | -59.5 dB      | -51.3 dB      | -57.7 dB      | extracted core   | yes |
 | active_current    | at most 400 uA     | 330.8 uA      |               |               | extracted core   | yes |
-| powerdown_current | at most 1 uA       | PD_TT         | PD_SLOW       | PD_FAST       | extracted core   | PD_MET |
+| powerdown_current | at most 1 uA       | 0.230 uA      | 0.157 uA      | 0.756 uA      | extracted core   | yes |
 | wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted core   | yes |
 | hold_droop, 85 C  | at most 50 mV      | 17.0 mV       | 19.1 mV       | 23.5 mV       | extracted core   | yes |
 | function_typ      | 85 to 95 deg       | 88.92 deg     |               |               | extracted core   | yes |
-| function          | 85 to 95 deg       | FN_TT         | FN_SLOW       | FN_FAST       | extracted core   | FN_MET |
+| function          | 85 to 95 deg       | 88.92 deg     | 93.95 deg     | 88.67 deg     | extracted core   | yes |
 | stability         | at least 45 deg    | 51.0 deg      | 51.2 deg      | 49.3 deg      | extracted core   | yes |
 | logic_bench       | 0 failures         | 0             |               |               | RTL and gates    | yes |
 | noise, stretch    | at most 45 nV/rtHz | 126.3 nV/rtHz |               |               | extracted core   | no  |
