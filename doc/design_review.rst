@@ -195,7 +195,7 @@ section 7) was read by arithmetic once more, and gave these findings.
      - No lead is added beyond the conductance at DN (e about -1.6 %). The
        magnitude budget is one table, and the hold switch keeps its width.
      - magnitude row at every fixed-seed sample at all three corners, and
-       the budget table in the matching notes (doc/matching.md).
+       the budget table of apf matching and magnitude budget, section 3.
    * - S3
      - Once the core is drawn, a fault patched into the dccii schematic
        alone never reaches the simulated netlist.

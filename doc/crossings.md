@@ -7,7 +7,9 @@ low supply (ff, 3.0 V, 85 C, bcs), and passives against temperature
 (rc_slow_hot: ss, 3.0 V, 85 C, wcs; rc_fast_cold: ff, 3.6 V, -40 C, bcs). The
 commands were `signoff sim signoff/apf.toml BENCH --corner slow`, `signoff sim
 signoff/apf.toml BENCH --corner fast --at vdd=3.0` and `signoff sim
-signoff/apf_phase.toml BENCH --corner rc_slow_hot` (or rc_fast_cold).
+signoff/apf_phase.toml BENCH --corner rc_slow_hot` (or rc_fast_cold). They
+were made before every deck set vntol to 10 uV. The sign-off run gave the
+same phase at slow before and after that change (93.99 deg).
 
 ## 1 Results
 

@@ -38,7 +38,7 @@ buffer off AVDD at slow (design note Buffer headroom at slow).
 
 The device-pair bench gives the kit's own matching of the hv devices, and the
 port bench with 30 samples gives the spread of the port gains. Both figures
-are in the matching section of the datasheet notes (doc/matching.md). The
+are in the document apf matching and magnitude budget, sections 1 and 2. The
 sigma of e is 0.30 % over 30 samples at tt on the extracted core, against
 1.7 % in the first cut and a target of 0.5 %.
 
