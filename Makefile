@@ -67,9 +67,8 @@ signoff: netlists build/gds/dccii.gds
 # and must exist afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: netlists build/gds/dccii.gds
+layout: netlists rules
 	signoff run signoff/dccii.toml
-	$(PYTHON) scripts/layout_rules.py build/gds/dccii.gds
 
 rules: build/gds/dccii.gds
 	$(PYTHON) scripts/layout_rules.py build/gds/dccii.gds

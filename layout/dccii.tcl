@@ -110,6 +110,15 @@ proc bottom {name} {
     dict get $mos $name y0
 }
 
+# M3 bar of the given height over the cuts at xs, reaching from x0 to x1
+proc span {xs y height x0 x1} {
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+    if {$x0 ne {}} {set lo [expr {min($lo, $x0)}]}
+    if {$x1 ne {}} {set hi [expr {max($hi, $x1)}]}
+    rect metal3 $lo $y $hi [expr {$y+$height}]
+}
+
 # M3 strap at height y over the listed strips, reaching from x0 to x1
 proc strap {name strips y {x0 {}} {x1 {}}} {
     set xs {}
@@ -118,11 +127,7 @@ proc strap {name strips y {x0 {}} {x1 {}}} {
         lappend xs $xi
         rect via2 [expr {$xi-0.1}] $y [expr {$xi+0.1}] [expr {$y+0.4}]
     }
-    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
-    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
-    if {$x0 ne {}} {set lo [expr {min($lo, $x0)}]}
-    if {$x1 ne {}} {set hi [expr {max($hi, $x1)}]}
-    rect metal3 $lo $y $hi [expr {$y+0.4}]
+    span $xs $y 0.4 $x0 $x1
 }
 
 # M3 strap over the gate pads, reaching from x0 to x1
@@ -139,11 +144,7 @@ proc gates {name {x0 {}} {x1 {}}} {
             rect metal2 [expr {$xj-0.14}] $y [expr {$xj+0.14}] [expr {$y+0.55}]
         }
     }
-    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
-    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
-    if {$x0 ne {}} {set lo [expr {min($lo, $x0)}]}
-    if {$x1 ne {}} {set hi [expr {max($hi, $x1)}]}
-    rect metal3 $lo $y $hi [expr {$y+0.29}]
+    span $xs $y 0.29 $x0 $x1
 }
 
 proc gate_y {name} {

@@ -148,7 +148,8 @@ at a time by `signoff sim signoff/apf.toml BENCH --corner CORNER`, and the
 figures below come from those runs.
 
 The thick-oxide devices were read by the devhv bench (NMOS 4u/2u and PMOS
-8u/2u, VDS of 1.5 V, threshold at 100 nA times W/L) at the three corners.
+8u/2u, VDS of 1.5 V, threshold at 100 nA times W/L) at the three corners,
+on the kit's device models alone.
 
 | corner | NMOS VTH | NMOS VGS at 10 uA | NMOS gm/ID at 10 uA | PMOS VTH | PMOS VSG at 10 uA | PMOS gm/ID at 10 uA |
 |--------|----------|-------------------|---------------------|----------|-------------------|---------------------|
@@ -177,7 +178,7 @@ gives the least margin of VDS over VDSAT of every MOS device of the core,
 1.940 V. It finds the devices by model and terminal, so it reads the extracted
 netlist as well as the schematic.
 
-The reference bench (vcmref) gives VCM against AVDD/2, the current of the
+The reference bench (vcmref, schematic) gives VCM against AVDD/2, the current of the
 cell, its output resistance at 1 kHz and the settling of VCM to 1 mV after
 ENHB falls. The crossings are in doc/crossings.md.
 
@@ -187,7 +188,7 @@ ENHB falls. The crossings are in doc/crossings.md.
 | slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 184 ns   |
 | fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 106 ns   |
 
-The buffer benches (outbuf_hd2 and outbuf_loop) drive the buffer from 16 kOhm
+The buffer benches (outbuf_hd2 and outbuf_loop, schematic) drive the buffer from 16 kOhm
 with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt
 corner moved to 85 C (`--at temp=85`).
 
