@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    Verilog-A model fitted and compared with the transistors
+# ============================================================================
+import sys
+from pathlib import Path
+
+from measure import decks, fit, search, spice, trim, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ("model/apf.va", "build/model/apf.osdi")
+CHECK_HZ = (0.3e6, 1e6, 3e6)
+SWEEP = "ac dec 10 100k 10meg"
+
+
+# ---------------------------------------------------------------- block benches
+def table(name, vectors):
+    """Control lines that write complex vectors as NAME_re and NAME_im."""
+    lines = []
+    for column, vector in vectors.items():
+        lines += [f"let {column}_re = real({vector})", f"let {column}_im = imag({vector})"]
+    columns = " ".join(f"{column}_re {column}_im" for column in vectors)
+    return "\n".join(lines + [f"wrdata {name} {columns}"]) + "\n"
+
+
+def bias():
+    return """
+vavdd  avdd 0 {vdd}
+venh   enh  0 {vdd}
+venhb  enhb 0 0
+xiref  iref bench_iref
+xbias  avdd 0 iref enh enhb vbn vcn vbp vcp biasgen
+xvcm   avdd 0 enhb vbn vcn vcm vcmref
+"""
+
+
+def ports_deck(header, netlist):
+    """The DCCII's port bench as a sweep. CAP and Z sit on 1 F to an AC
+    source, so the cell keeps its own operating point while each port is
+    driven in turn."""
+    deck = decks.preamble(header, netlist) + bias()
+    deck += """
+.param ay=0 an=0 ap=0 acap=0 az=0
+vsig   sig vcm dc 0 ac {ay}
+rsig   sig in 100
+xdut   avdd 0 in xn xp cap z vbn vbp vcp enh enhb dccii
+cbcap  cap capac 1
+vcap   capac 0 dc 0 ac {acap}
+cbz    z zac 1
+vz     zac 0 dc 0 ac {az}
+iinjn  0 xn dc 0 ac {an}
+iinjp  0 xp dc 0 ac {ap}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let xn_dc = v(xn)
+let z_dc = v(z)
+echo "xn_dc = $&xn_dc" >> FIGURES
+echo "z_dc = $&z_dc" >> FIGURES
+
+* beta from IN
+alterparam ay=1
+reset
+SWEEP
+let bn = v(xn)/v(in)
+let bp = v(xp)/v(in)
+let izy = -i(vz)/v(in)
+let ixn = i(vcap)/v(in)
+
+* R1 + rXN from CAP
+alterparam ay=0
+alterparam acap=1
+reset
+SWEEP
+let r1p = 1/(-i(vcap))
+
+* Z admittance, (1 + aP)/(R2 + rXP) and the Z capacitance
+alterparam acap=0
+alterparam az=1
+reset
+SWEEP
+let gz = -i(vz)
+
+* XN and XP injections
+alterparam az=0
+alterparam an=1
+reset
+SWEEP
+let termn = 1 - v(xn)/ac2.r1p
+let rxn = 1/(1/v(xn) - 1/ac2.r1p)
+let an = i(vz)/termn
+
+alterparam an=0
+alterparam ap=1
+reset
+SWEEP
+let termp = 1 - v(xp)*ac3.gz/2
+let rxp = v(xp)
+let ap = -i(vz)/termp
+
+TABLE
+.endc
+.end
+"""
+    vectors = {"izy": "ac1.izy", "ixn": "ac1.ixn", "bn": "ac1.bn", "bp": "ac1.bp",
+               "r1p": "ac2.r1p", "gz": "ac3.gz", "rxn": "ac4.rxn", "an": "ac4.an",
+               "rxp": "rxp", "ap": "ap"}
+    return deck.replace("SWEEP", SWEEP).replace("TABLE\n", table("ports.txt", vectors))
+
+
+def outbuf_deck(header, netlist, z_level):
+    """The buffer from Z, released, with its 2 pF load."""
+    deck = decks.preamble(header, netlist) + bias()
+    deck += f"""
+vrel   relh_drive  0 {{vdd}}
+rrel   relh_drive  relh 1k
+vrelb  relhb_drive 0 0
+rrelb  relhb_drive relhb 1k
+vz     z 0 dc {z_level:.6f} ac 1
+xbuf   avdd 0 z out vbn vcn vbp vcp relh relhb outbuf
+cload  out 0 2p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{SWEEP}
+{table("outbuf.txt", {"gain": "v(out)/v(z)", "yin": "-i(vz)"})}.endc
+.end
+"""
+    return deck
+
+
+def cnode_deck(header, netlist, code, cap_level):
+    """The hold switch closed into the trim capacitor at the code, driven
+    at CAP from the XN level."""
+    bits = decks.trim_bits(code)
+    deck = decks.preamble(header, netlist)
+    deck += "\nvavdd  avdd 0 {vdd}\n"
+    deck += "vonh   onh  0 {vdd}\nvonhb  onhb 0 0\n"
+    for bit in range(3):
+        deck += f"vt{bit}h   t{bit}h 0 {{{bits[f't{bit}']}*vdd}}\n"
+    deck += f"""vcap   cap 0 dc {cap_level:.6f} ac 1
+xhold  avdd 0 cap cnode onh onhb holdsw
+xtrim  0 cnode t0h t1h t2h captrim
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{SWEEP}
+{table("cnode.txt", {"zcap": "1/(-i(vcap))"})}.endc
+.end
+"""
+    return deck
+
+
+# ---------------------------------------------------------------- phases
+def phase_lines(node_out="out", node_in="in"):
+    lines = []
+    for index, frequency in enumerate(CHECK_HZ):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let lag = -180/pi*ph(v({node_out})/v({node_in}))",
+                  f'echo "phase_{index} = $&lag" >> FIGURES']
+    return lines
+
+
+def transistor_phases(settings, code):
+    header = spice.header_at(settings["header"])
+    deck = decks.preamble(header, settings["netlist"]) + decks.analog(code)
+    deck += ".control\nset num_threads=1\n" + "\n".join(phase_lines()) + "\n.endc\n.end\n"
+    found = spice.run(deck, settings["dir"], "transistors")
+    return [spice.need(found, f"phase_{index}", "transistors") for index in range(len(CHECK_HZ))]
+
+
+def model_phases(settings, parameters):
+    osdi = ROOT / MODEL[1]
+    deck = "* apf model\n" + fit.model_card("apf_model", parameters)
+    deck += "vsig   in 0 dc 0 ac 1\nnapf   in out 0 apf_model\ncout   out 0 2p\n"
+    deck += f".control\npre_osdi {osdi}\nset num_threads=1\n"
+    deck += "\n".join(phase_lines()) + "\n.endc\n.end\n"
+    found = spice.run(deck, settings["dir"], "model")
+    return [spice.need(found, f"phase_{index}", "model") for index in range(len(CHECK_HZ))]
+
+
+# ---------------------------------------------------------------- main
+def main():
+    settings = spice.corner()
+    spice.check_built(*MODEL)
+    header = spice.header_at(settings["header"])
+    folder = Path(settings["dir"])
+
+    code = trim.nearest_code(search.search(settings))
+    measured = transistor_phases(settings, code)
+
+    levels = spice.run(ports_deck(header, settings["netlist"]), folder, "ports")
+    ports = fit.dccii_ports(waves.read_table(folder / "ports.txt"))
+    spice.run(outbuf_deck(header, settings["netlist"], spice.need(levels, "z_dc", "ports")),
+              folder, "outbuf", waves_only=True)
+    buffer = fit.outbuf(waves.read_table(folder / "outbuf.txt"))
+    spice.run(cnode_deck(header, settings["netlist"], code, spice.need(levels, "xn_dc", "ports")),
+              folder, "cnode", waves_only=True)
+    node = fit.cnode(waves.read_table(folder / "cnode.txt"))
+
+    parameters = fit.model_parameters(ports, buffer, node)
+    modelled = model_phases(settings, parameters)
+
+    print(f"code = {code}")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"c_z = {ports['c_z']:.6g}")
+    print(f"c_in_buffer = {buffer['c_in']:.6g}")
+    print(f"tau_buffer = {buffer['tau']:.6g}")
+    for frequency, transistors, model in zip(CHECK_HZ, measured, modelled):
+        label = f"{frequency / 1e6:g}".replace(".", "p")
+        print(f"phase_transistors_{label}mhz_deg = {transistors:.4f}")
+        print(f"phase_model_{label}mhz_deg = {model:.4f}")
+    print(f"phase_err_deg = {abs(modelled[1] - measured[1]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, fit.FitError, waves.WaveError, ValueError) as err:
+        sys.exit(f"model: {err}")
