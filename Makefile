@@ -14,7 +14,7 @@ BLOCK_BENCHES := devhv dccii_ports op vcmref outbuf_hd2 outbuf_loop
 
 .PHONY: all netlists logic logic-bench sim trim blocks match test signoff layout layout-plot rules model sweep clean
 
-all: netlists build/gds/dccii.gds
+all: netlists build/gds/dccii.gds build/model/apf.osdi
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -83,10 +83,32 @@ build/gds/dccii.gds: layout/dccii.tcl scripts/resistor_layers.py
 layout-plot: build/gds/dccii.gds scripts/layout_plot.py
 	$(PYTHON) scripts/layout_plot.py build/gds/dccii.gds doc/dccii_layout.png
 
-# ---------------------------------------------------------------- not built yet
-model sweep:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# ---------------------------------------------------------------- model
+build/model/apf.osdi: model/apf.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+model: netlists build/gds/dccii.gds build/model/apf.osdi
+	signoff sim signoff/apf.toml model --corner $(SIGNOFF_CORNER)
+
+# ---------------------------------------------------------------- long sweeps
+# One run for each corner, side by side. The records and the datasheet's
+# plots are committed.
+SWEEP_CORNERS := tt slow fast
+
+sweep: netlists build/gds/dccii.gds build/model/apf.osdi
+	rm -rf build/sweep doc/sweeps
+	mkdir -p build/sweep doc/sweeps
+	@status=0; pids=; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/apf.toml sweep --corner $$corner --out build/sweep/$$corner > build/sweep/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 3 build/sweep/*.log; \
+	cp build/sweep/*/spec/sweep/*/*.csv doc/sweeps/ || status=1; \
+	$(PYTHON) scripts/plot_sweeps.py doc/sweeps doc/plots || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -49,11 +49,11 @@ def trim_inputs(code):
 
 
 # ---------------------------------------------------------------- analog part, active
-def analog(code, ac_input=1):
+def analog(code, ac_input=1, peak=TONE_PEAK):
     """apf_analog with the sequencer's outputs held at their active state (all high)."""
     text = supplies()
     text += "\n* tone through 100 Ohm, return at VCM\n"
-    text += f"vsig sig vcm dc 0 ac {ac_input} sin(0 {TONE_PEAK} {TONE_HZ:g})\nrsig sig in 100\n"
+    text += f"vsig sig vcm dc 0 ac {ac_input} sin(0 {peak:g} {TONE_HZ:g})\nrsig sig in 100\n"
     text += "\n* sequencer outputs in the active state\n"
     for name in ("en_core", "cap_on", "out_on"):
         text += logic_input(name, "{dvdd}")

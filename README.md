@@ -46,7 +46,26 @@ the kit's standard cells. The dccii is also drawn by layout/dccii.tcl.
 | lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs             | xschem/lvshift.sch  |
 | wakeseq | clock gate, synchroniser, hold at count 8, release and READY at count 24  | rtl/wakeseq.sv      |
 
-## 2 Results
+## 2 Pins
+
+The pins of the macro are listed in the following table. The subcircuit
+`apf` in spice/apf.spice takes them in this order.
+
+| pin       | direction | domain         | function                                                   |
+|-----------|-----------|----------------|------------------------------------------------------------|
+| AVDD      | supply    | 3.0 to 3.6 V   | analog supply                                              |
+| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs                         |
+| VSS       | ground    |                | common ground and substrate                                |
+| IN        | input     | AVDD           | Y input, DC coupled, common mode equal to VCM              |
+| OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release |
+| VCM       | output    | AVDD           | AVDD/2 reference for the driving stage                     |
+| IREF      | input     | AVDD           | 10 uA bias current into the macro                          |
+| EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous                       |
+| CLK       | input     | DVDD           | 16 MHz sequencer clock, may keep running while EN is 0     |
+| TRIM[2:0] | input     | DVDD           | capacitor trim code, static, default 3'b011                |
+| READY     | output    | DVDD           | 1 once OUT is released                                     |
+
+## 3 Results
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
@@ -91,7 +110,7 @@ schematic in LVS, and gives 88.93, 93.99 and 88.66 deg in the phase row at
 tt, slow and fast with the other cells as schematics. It covers 14,532 um2
 (104.4 by 139.2 um) and is shown in doc/dccii_layout.png.
 
-## 3 Use
+## 4 Use
 
 The EDA tools (ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog)
 and the kit under PDK_ROOT come with the machine. The Python packages are
@@ -124,7 +143,7 @@ The further targets are listed below.
 The targets `make model`, `make sweep` and `make logic` (with the OpenROAD
 flow) are not built yet and stop with an error.
 
-## 4 Sign-off
+## 5 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
 specification at its corners (`signoff help`). `.ci/run` builds everything from
@@ -141,7 +160,7 @@ The configurations are listed below.
 | signoff/dccii.toml     | analog | DRC, LVS and extraction of the drawn core, and its locked phase row     |
 | signoff/apf_phase.toml | models | the project's rows phase_samples and headroom at the trim's ends and the crossings |
 
-## 5 Block benches
+## 6 Block benches
 
 The block benches carry no row. They are run by `make blocks CORNER=tt` or one
 at a time by `signoff sim signoff/apf.toml BENCH --corner CORNER`, and the
@@ -199,7 +218,7 @@ corner moved to 85 C (`--at temp=85`).
 | slow      | -75.8 dB  | -75.3 dB  | 2.72 mS            | 17.1 fF           | 69.5 uA | 47.7 deg    |
 | fast      | -77.2 dB  | -77.2 dB  | 2.18 mS            | 17.6 fF           | 66.6 uA | 49.3 deg    |
 
-## 6 Design notes
+## 7 Design notes
 
 Each design failure found on the way is kept in doc/notes/ with its cause and
 fix. The review of the plan and the test or run that covers each finding are
