@@ -200,18 +200,25 @@ section 7) was read by arithmetic once more, and gave these findings.
      - Once the core is drawn, a fault patched into the dccii schematic
        alone never reaches the simulated netlist.
      - blocks the faults check
-     - The circuit fault patches the schematic and the layout script
+     - The first circuit fault patches the schematic and the layout script
        together (one copy finger strapped with the shunt, kN = 1/3). The
-       layout fault leaves out the bridge from R2B to R2C.
+       second is aimed at the hold switch, which stays a schematic: its
+       gates are swapped, and C of the model falls from 19.0 pF to 36 fF.
+       The layout fault leaves out the bridge from R2B to R2C.
      - [[fault]] entries of signoff/apf.toml (phase row) and
-       signoff/dccii.toml (LVS).
+       signoff/dccii.toml (LVS). The hold-switch fault gave 1.85 deg in the
+       trim bench at tt.
    * - S4
      - A model with only the DCCII's alpha and beta poles misses about
        1.5 degrees of lag from the buffer, the hold switch, CNODE and Z.
      - risks model_agreement
      - The Z and buffer poles fold into both beta terms, and the CNODE
-       capacitance into C.
-     - not built yet: the model and its row stand in ``signoff/pending``.
+       capacitance into C. The first fit was still 1.0 degree short at tt.
+       The inductive part of rX and a Y-to-Z feedthrough through the X
+       nodes' own admittance were added (design note Model lag short of
+       the transistors).
+     - model_agreement row at every corner: 0.25, 0.18 and 0.32 degree at
+       tt, slow and fast in the model bench, extracted core.
    * - S5
      - The 0.5 ns step puts at least 152,000 points a corner into the long
        transients.

@@ -33,12 +33,17 @@ def corner():
 def check_drawn(root=ROOT, drawn=DRAWN):
     """Every drawn cell's GDS exists and is not older than its layout script,
     so the extraction that signoff simulates is of the layout as written."""
-    for cell, (script, gds) in drawn.items():
-        script, gds = Path(root) / script, Path(root) / gds
-        if not gds.exists():
-            raise SpiceError(f"{cell}: no layout {gds}; run make {gds.relative_to(root)}")
-        if gds.stat().st_mtime < script.stat().st_mtime:
-            raise SpiceError(f"{cell}: {gds.name} is older than {script.name}; run make {gds.relative_to(root)}")
+    for script, gds in drawn.values():
+        check_built(script, gds, root)
+
+
+def check_built(source, product, root=ROOT):
+    """A built file exists and is not older than its source."""
+    source, product = Path(root) / source, Path(root) / product
+    if not product.exists():
+        raise SpiceError(f"no {product}; run make {product.relative_to(root)}")
+    if product.stat().st_mtime < source.stat().st_mtime:
+        raise SpiceError(f"{product.name} is older than {source.name}; run make {product.relative_to(root)}")
 
 
 def header_at(header_path, temp=None, vdd=None, dvdd=None):
