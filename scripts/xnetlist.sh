@@ -22,6 +22,7 @@ xschem -n -s -q -x --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
   --tcl 'set undo_type memory; set top_is_subckt 1' \
   -o "$work" -N "$cell.spice" "$(realpath "$sch")" >"$work/log" 2>&1 || {
   cat "$work/log" >&2
+  echo "xnetlist: xschem failed on $sch" >&2
   exit 1
 }
 test -s "$work/$cell.spice" || { echo "xnetlist: no netlist for $cell" >&2; exit 1; }
