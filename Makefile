@@ -19,7 +19,7 @@ all: netlists build/gds/dccii.gds build/model/apf.osdi
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch scripts/xnetlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/xnetlist.sh
 	@mkdir -p $(@D)
 	scripts/xnetlist.sh $< $@
 
