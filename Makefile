@@ -24,19 +24,18 @@ build/netlist/%.spice: xschem/%.sch scripts/xnetlist.sh
 	scripts/xnetlist.sh $< $@
 
 # ---------------------------------------------------------------- sequencer
-build/logic/wakeseq_gates.v: rtl/wakeseq.sv synth/wakeseq.tcl
-	@mkdir -p $(@D)
-	yosys -q -c synth/wakeseq.tcl -- build/logic > build/logic/synth.log
+# The flow writes the routed netlist and the final Verilog that the Icarus
+# bench simulates. Its run time is in build/flow/run_time.txt.
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_SOURCES := rtl/wakeseq.sv $(wildcard flow/wakeseq/*) scripts/flow.sh scripts/flow_netlist.tcl
 
-build/netlist/wakeseq.spice: build/logic/wakeseq_gates.v scripts/netlist2spice.py
-	@mkdir -p $(@D)
-	$(PYTHON) scripts/netlist2spice.py build/logic/wakeseq_gates.v $@
+build/netlist/wakeseq.spice: $(FLOW_SOURCES)
+	scripts/flow.sh
 
 logic: logic-bench
-	@echo "make logic: the OpenROAD flow of the sequencer is not built yet" >&2
-	@exit 1
+	$(PYTHON) scripts/flow_bench.py
 
-logic-bench: build/logic/wakeseq_gates.v
+logic-bench: build/netlist/wakeseq.spice
 	scripts/logic_bench.sh build/logic
 
 # ---------------------------------------------------------------- simulation

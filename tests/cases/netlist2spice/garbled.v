@@ -1,4 +1,0 @@
-module tiny(clk, a, y);
-  input clk;
-  %% not verilog @@
-endmodule
