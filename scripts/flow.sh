@@ -18,8 +18,11 @@ rm -rf "$work"
 mkdir -p "$work" "$(dirname "$netlist")"
 
 # ---------------------------------------------------------------- flow
+# The flow's Makefile breaks under parallel jobs, so the jobs of a calling
+# make are not handed down.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 TIMEFORMAT="%R %U %S"
-if ! { time make --no-print-directory -C "$FLOW_HOME" \
+if ! { time make -j1 --no-print-directory -C "$FLOW_HOME" \
          DESIGN_CONFIG="$PWD/flow/wakeseq/config.mk" \
          WORK_HOME="$PWD/$work" NUM_CORES="$threads" >"$work/flow.log" 2>&1; } 2>"$work/time.txt"; then
   tail -n 20 "$work/flow.log" >&2
