@@ -7,8 +7,6 @@
 * resistance and compliance to AVDD rather than an ideal source. Its gate is
 * decoupled, because the bare gate node stopped the pd transient at ff,
 * 3.6 V and -40 C with 'timestep too small' when the bias cell took IREF.
-* Only the benches that report the IREF current put a 0 V source in series
-* with IREF, since that node stopped the wake and tone transients at slow.
 .subckt bench_iref IREF
 virefs irefs 0 {vdd}
 iref0  irefg 0 10u
@@ -16,3 +14,51 @@ xirefd irefg irefg irefs irefs sg13_hv_pmos w=8u l=2u ng=1
 xirefo IREF  irefg irefs irefs sg13_hv_pmos w=8u l=2u ng=1
 cirefg irefg irefs 1p
 .ends bench_iref
+
+* ---------------------------------------------------------------- whole macro
+* The sources and the load of every whole-macro bench around one apf.
+* IREFO is the output of the IREF mirror and IREF the macro's pin. A deck
+* gives both ports one node, or puts its own 0 V ammeter between them. Only
+* the benches that report the IREF current take the ammeter, since that node
+* stopped the wake and tone transients at slow.
+* EN rises at en_rise, falls at en_fall and rises again at en_again, with
+* 1 ns edges. The defaults of the last two lie beyond every run.
+* A clk_pulses or tone_stop of 0 keeps CLK or the tone running to the end.
+.subckt bench_apf IN OUT EN READY IREFO IREF
++ en_rise=2.02u en_fall=1 en_again=2
++ t0=1 t1=1 t2=0
++ clk_pulses=0 tone_stop=0
+
+* supplies
+vavdd  avdd  0 pwl(0 0 1u {vdd})
+vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
+xiref  IREFO bench_iref
+
+* tone through 100 Ohm, return at VCM
+.if (tone_stop > 0)
+bsig   sig vcm v = 0.3*sin(2*pi*1e6*time)*u(tone_stop - time)
+.else
+vsig   sig vcm sin(0 0.3 1meg)
+.endif
+rsig   sig IN 100
+
+* CLK and EN through 1 kOhm
+vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n {clk_pulses})
+rclk   clk_drive clk 1k
+ven    en_drive 0 pwl(0 0 {en_rise} 0 {en_rise + 1n} {dvdd}
++                     {en_fall} {dvdd} {en_fall + 1n} 0
++                     {en_again} 0 {en_again + 1n} {dvdd})
+ren    en_drive EN 1k
+
+* trim code
+vtrim0 trim0_drive 0 {t0*dvdd}
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 {t1*dvdd}
+rtrim1 trim1_drive trim1 1k
+vtrim2 trim2_drive 0 {t2*dvdd}
+rtrim2 trim2_drive trim2 1k
+
+* load and macro
+cout   OUT 0 2p
+xdut   avdd dvdd 0 IN OUT vcm IREF EN clk trim0 trim1 trim2 READY apf
+.ends bench_apf

@@ -5,30 +5,14 @@
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero over 1 us and CNODE starts discharged. The macro
-* wakes at 2 us and EN falls at 6 us.
+* wakes at 2.02 us and EN falls at 6.02 us.
 * CLK and the tone end with EN, because a source that keeps running holds
 * the time step to its own edges over all 100 ms, even behind a gate. The
 * clock gives 96 periods, the last ending before 6 us, and the tone ends at
 * its zero crossing at 6 us.
-vavdd  avdd  0 pwl(0 0 1u {vdd})
-vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
-xiref  iref  bench_iref
-bsig   sig vcm v = 0.3*sin(2*pi*1e6*time)*u(6e-6 - time)
-rsig   sig in 100
-vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n 96)
-rclk   clk_drive clk 1k
-ven    en_drive 0 pwl(0 0 2.02u 0 2.021u {dvdd} 6.02u {dvdd} 6.021u 0)
-ren    en_drive en 1k
-vtrim0 trim0_drive 0 {t0*dvdd}
-rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {t1*dvdd}
-rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 0
-rtrim2 trim2_drive trim2 1k
-cout   out 0 2p
 .param t0=1 t1=1
-
-xdut avdd dvdd 0 in out vcm iref en clk trim0 trim1 trim2 ready apf
+xbench in out en ready iref iref bench_apf en_rise=2.02u en_fall=6.02u
++ t0={t0} t1={t1} clk_pulses=96 tone_stop=6u
 
 * ---------------------------------------------------------------- run
 * The step limit is given, because by default ngspice holds the step to the
@@ -36,7 +20,7 @@ xdut avdd dvdd 0 in out vcm iref en clk trim0 trim1 trim2 ready apf
 * off, code 0 gives the least capacitance. The worse of the two is the figure.
 .control
 set num_threads=1
-save v(xdut.xana.cnode) v(en)
+save v(xbench.xdut.xana.cnode) v(en)
 let worst = 0
 foreach code 3 0
   if $code = 0
@@ -45,9 +29,9 @@ foreach code 3 0
     reset
   end
   tran 10n 100.006m 0 50u
-  meas tran held find v(xdut.xana.cnode) when v(en)=0.6 fall=1
-  meas tran opened find v(xdut.xana.cnode) at=7u
-  meas tran final find v(xdut.xana.cnode) at=100.006m
+  meas tran held find v(xbench.xdut.xana.cnode) when v(en)=0.6 fall=1
+  meas tran opened find v(xbench.xdut.xana.cnode) at=7u
+  meas tran final find v(xbench.xdut.xana.cnode) at=100.006m
   let step_mv = 1000*(opened - held)
   let leak_mv = 1000*(final - opened)
   let droop = 1000*abs(final - held)

@@ -7,41 +7,24 @@
 * Supplies ramp from zero with EN low and CLK running. The macro then wakes
 * until READY, and EN falls again, because a duty-cycled receiver enters
 * power-down from the active state every time.
-vavdd  avdd  0 pwl(0 0 1u {vdd})
-vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
-xiref  irefo bench_iref
+xbench in out en ready irefo iref bench_apf en_rise=4.02u en_fall=6.02u
 viref  irefo iref 0
-vsig   sig vcm sin(0 0.3 1meg)
-rsig   sig in 100
-vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)
-rclk   clk_drive clk 1k
-ven    en_drive 0 pwl(0 0 4.02u 0 4.021u {dvdd} 6.02u {dvdd} 6.021u 0)
-ren    en_drive en 1k
-vtrim0 trim0_drive 0 {dvdd}
-rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {dvdd}
-rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 0
-rtrim2 trim2_drive trim2 1k
-cout   out 0 2p
-
-xdut avdd dvdd 0 in out vcm iref en clk trim0 trim1 trim2 ready apf
 
 * ---------------------------------------------------------------- run
 * Means over whole clock periods: 2 to 4 us after the ramp, 10 to 12 us
 * after the active spell.
 .control
 set num_threads=1
-save i(vavdd) i(vdvdd) i(viref) v(ready)
+save i(v.xbench.vavdd) i(v.xbench.vdvdd) i(viref) v(ready)
 * EN rises 20 ns after a CLK edge. The step is held to 0.5 ns all the same,
 * because a 1 ns step still collapsed on later CLK edges at slow.
 tran 2n 12u 0 0.5n
 meas tran ready_s when v(ready)=0.6 rise=1
-meas tran acold avg i(vavdd) from=2u to=4u
-meas tran dcold avg i(vdvdd) from=2u to=4u
+meas tran acold avg i(v.xbench.vavdd) from=2u to=4u
+meas tran dcold avg i(v.xbench.vdvdd) from=2u to=4u
 meas tran rcold avg i(viref) from=2u to=4u
-meas tran awarm avg i(vavdd) from=10u to=12u
-meas tran dwarm avg i(vdvdd) from=10u to=12u
+meas tran awarm avg i(v.xbench.vavdd) from=10u to=12u
+meas tran dwarm avg i(v.xbench.vdvdd) from=10u to=12u
 meas tran rwarm avg i(viref) from=10u to=12u
 let ready_us = (ready_s - 4.02e-6)*1e6
 let ipd_cold_ua = (-acold - dcold + rcold)*1e6
