@@ -6,7 +6,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TONE_HZ = 1e6
 TONE_PEAK = 0.3
-PERIOD_NS = 62.5
 
 
 def trim_bits(code):
@@ -23,15 +22,10 @@ def preamble(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def supplies(ramp=False):
-    """AVDD and DVDD, at their value or ramping from zero over 1 us as at
-    power-up, and IREF from a PMOS source on its own supply."""
-    if ramp:
-        head, avdd, dvdd = "supplies ramping from zero", "pwl(0 0 1u {vdd})", "pwl(0 0 1u {dvdd})"
-    else:
-        head, avdd, dvdd = "supplies", "{vdd}", "{dvdd}"
-    return (f"\n* {head}, IREF from a PMOS source on its own supply\n"
-            f"vavdd  avdd  0 {avdd}\nvdvdd  dvdd  0 {dvdd}\n"
+def supplies():
+    """AVDD and DVDD, and IREF from a PMOS source on its own supply."""
+    return ("\n* supplies, IREF from a PMOS source on its own supply\n"
+            "vavdd  avdd  0 {vdd}\nvdvdd  dvdd  0 {dvdd}\n"
             "xiref  iref bench_iref\ncout   out 0 2p\n")
 
 
@@ -83,14 +77,7 @@ PHASE_AT_1MHZ = [
 
 # ---------------------------------------------------------------- whole macro
 def macro(code, enable_ns=2020):
-    """The whole macro with the sequencer: supplies ramping from zero, CLK
-    running, EN rising at enable_ns."""
-    text = supplies(ramp=True)
-    text += "\n* tone through 100 Ohm, return at VCM\n"
-    text += f"vsig sig vcm sin(0 {TONE_PEAK} {TONE_HZ:g})\nrsig sig in 100\n"
-    text += "\n* CLK and EN with 1 ns edges through 1 kOhm\n"
-    text += f"vclk clk_drive 0 pulse(0 {{dvdd}} 0 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)\nrclk clk_drive clk 1k\n"
-    text += f"ven en_drive 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 1}n {{dvdd}})\nren en_drive en 1k\n"
-    text += "\n* trim code\n" + trim_inputs(code)
-    text += "\nxdut avdd dvdd 0 in out vcm iref en clk trim0 trim1 trim2 ready apf\n"
-    return text
+    """The whole macro with the sequencer in the bench fixture: supplies
+    ramping from zero, CLK running, EN rising at enable_ns."""
+    bits = " ".join(f"{bit}={value}" for bit, value in trim_bits(code).items())
+    return f"\n* whole macro, IREF without ammeter\nxbench in out en ready iref iref bench_apf en_rise={enable_ns}n {bits}\n"
