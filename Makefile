@@ -40,8 +40,8 @@ logic-bench: build/logic/wakeseq_gates.v
 	scripts/logic_bench.sh build/logic
 
 # ---------------------------------------------------------------- simulation
-sim: netlists
-	signoff sim signoff/apf.toml tone --corner $(SIGNOFF_CORNER)
+sim: netlists build/gds/dccii.gds
+	$(PYTHON) scripts/sim.py --corner $(SIGNOFF_CORNER)
 
 trim: netlists
 	signoff sim signoff/apf.toml trim --corner $(patsubst typ,tt,$(CORNER))
