@@ -64,7 +64,7 @@ The first review of the plan gave these findings.
        its flip-flops in power-down for about 2.6 uA at fast.
      - blocks powerdown_current
      - Latch-based clock gate on EN; whole-macro benches simulate the
-       synthesised sequencer on the kit's standard cells.
+       routed sequencer on the kit's standard cells.
      - powerdown_current row with CLK running; logic bench counts clock
        edges in power-down.
    * - R7
@@ -79,7 +79,9 @@ The first review of the plan gave these findings.
      - blocks the stability row
      - A loop below 0 dB counts as 180 degrees with its peak gain printed,
        the wrong sign as 0 degrees.
-     - stability row; the swapped-mirror fault is not built yet.
+     - stability row at every corner. A swapped-mirror fault was planned
+       and not built; the circuit faults that were planted are listed
+       under S3.
    * - R9
      - The hold budget gave all 50 mV to leakage, while a 30 Ohm switch
        injects 9 to 16 mV a device at fast.
@@ -206,7 +208,8 @@ section 7) was read by arithmetic once more, and gave these findings.
        gates are swapped, and C of the model falls from 19.0 pF to 36 fF.
        The layout fault leaves out the bridge from R2B to R2C.
      - [[fault]] entries of signoff/apf.toml (phase row) and
-       signoff/dccii.toml (LVS). The hold-switch fault gave 1.85 deg in the
+       signoff/dccii.toml (LVS). The logic fault resets the settling count
+       to 1 and fails the logic bench on the RTL and the routed gates. The hold-switch fault gave 1.85 deg in the
        trim bench at tt.
    * - S4
      - A model with only the DCCII's alpha and beta poles misses about

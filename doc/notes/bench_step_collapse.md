@@ -45,3 +45,20 @@ The pd and wake benches were shortened at the same time, because the whole
 sign-off run took 111 CPU-minutes. The pd bench measures 2 us before and 2 us
 after an active spell of 2 us (12 us in all instead of 18 us), and the wake
 bench sleeps for 4 us instead of 10 us (19 us in all instead of 25 us).
+
+## Retry with the bench fixture
+
+The tone bench was run again with a 1 ns step once the whole-macro decks
+shared the bench fixture (decoupled mirror gate, vntol of 10 uV, no ammeter
+on IREF), one run a corner on one core. The table gives the results against
+the 0.5 ns step of `make sim`.
+
+| corner | step   | result                          | lag       | run time |
+|--------|--------|---------------------------------|-----------|----------|
+| tt     | 0.5 ns | runs (make sim)                 | 88.92 deg | 7.0 min  |
+| tt     | 1 ns   | runs                            | 88.92 deg | 6.0 min  |
+| fast   | 1 ns   | runs                            | 88.67 deg | 6.1 min  |
+| slow   | 1 ns   | stops at 2.657 us on node iref  |           |          |
+
+A 1 ns step saves only a seventh of the run time at tt and still stops at
+slow, so the whole-macro transients keep the 0.5 ns step.
