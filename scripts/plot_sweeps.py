@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -67,18 +68,39 @@ def frequency_plot(folder, out):
     save(figure, out / "apf_frequency.png")
 
 
+def lag_difference(rows, code):
+    """Model lag minus transistor lag at one code, at the transistors' frequencies."""
+    curves = {}
+    for source in ("transistors", "model"):
+        picked = [row for row in rows if row["source"] == source and row["code"] == str(code)]
+        frequency, lag = numbers(picked, "frequency_hz", "lag_deg")
+        if len(frequency) < 2:
+            raise RecordError(f"code {code}: fewer than two {source} points")
+        curves[source] = (np.array(frequency), np.array(lag))
+    frequency, transistors = curves["transistors"]
+    model_frequency, model = curves["model"]
+    if frequency[0] < model_frequency[0] or frequency[-1] > model_frequency[-1]:
+        raise RecordError(f"code {code}: the model does not span the transistors' frequencies")
+    return frequency, np.interp(frequency, model_frequency, model) - transistors
+
+
 def agreement_plot(folder, out):
     rows = read_record(folder / "frequency_tt.csv")
-    figure, axis = plt.subplots(figsize=(5, 3))
-    for source, style in (("transistors", "-"), ("model", "--")):
-        for code in (0, 3, 7):
+    figure, axes = plt.subplots(2, 1, figsize=(5, 4.4), sharex=True)
+    for code, colour in ((0, "tab:blue"), (3, "tab:orange"), (7, "tab:green")):
+        for source, style in (("transistors", "-"), ("model", "--")):
             frequency, lag = numbers([row for row in rows if row["source"] == source and row["code"] == str(code)],
                                      "frequency_hz", "lag_deg")
-            axis.semilogx(frequency, lag, style, linewidth=0.9, label=f"{source}, code {code}")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("lag (deg)")
-    axis.set_title("tt, transistors (extracted core) and model")
-    axis.legend(fontsize=6)
+            axes[0].semilogx(frequency, lag, style, color=colour, linewidth=0.9, label=f"{source}, code {code}")
+    for code in range(8):
+        frequency, difference = lag_difference(rows, code)
+        axes[1].semilogx(frequency, difference, linewidth=0.8, label=f"code {code}")
+    axes[0].set_ylabel("lag (deg)")
+    axes[0].set_title("tt, transistors (extracted core) and model")
+    axes[0].legend(fontsize=6)
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[1].set_ylabel("model - transistors (deg)")
+    axes[1].legend(fontsize=5, ncol=4)
     save(figure, out / "apf_model_agreement.png")
 
 

@@ -34,3 +34,16 @@ def test_word_for_a_number_fails():
 def test_missing_record_fails():
     with pytest.raises(plot_sweeps.RecordError):
         plot_sweeps.read_record(CASES / "frequency_nokit.csv")
+
+
+def test_lag_difference_sign_and_size():
+    rows = plot_sweeps.read_record(CASES / "agreement.csv")
+    frequency, difference = plot_sweeps.lag_difference(rows, 2)
+    assert list(frequency) == [1e5, 1e6]
+    assert difference == pytest.approx([-0.5, 1.0])
+
+
+def test_lag_difference_needs_both_sources():
+    rows = plot_sweeps.read_record(CASES / "agreement.csv")
+    with pytest.raises(plot_sweeps.RecordError):
+        plot_sweeps.lag_difference(rows, 5)

@@ -10,7 +10,9 @@ and one grounded capacitor complete it, so H(s) = (1 - sCR1)/(1 + sCR1). The
 capacitor is trimmed by a 3-bit code, found once per process corner at 27 C
 and 3.3 V. A wake-up sequencer brings the macro from power-down to a settled
 output within microseconds. The DCCII core with R1 and R2 is drawn in Magic
-and every bench simulates its extracted netlist.
+and every bench simulates its extracted netlist. The datasheet, with the
+pins, operating conditions, characteristics over corners, trim, sequencing
+and the main curves, is doc/datasheet.md.
 
 ## 1 Block diagram
 
@@ -32,8 +34,10 @@ The signal path and its control are shown below.
 
 The blocks are listed in the following table. Every leaf cell is an xschem
 schematic in sg13_hv devices, the level above is hand-written SPICE
-(spice/apf.spice), and the sequencer is SystemVerilog synthesised by Yosys onto
-the kit's standard cells. The dccii is also drawn by layout/dccii.tcl.
+(spice/apf.spice), and the sequencer is SystemVerilog placed and routed on the
+kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
+netlist every whole-macro bench simulates. The dccii is also drawn by
+layout/dccii.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
@@ -44,7 +48,7 @@ the kit's standard cells. The dccii is also drawn by layout/dccii.tcl.
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch   |
 | captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch |
 | lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs             | xschem/lvshift.sch  |
-| wakeseq | clock gate, synchroniser, hold at count 8, release and READY at count 24  | rtl/wakeseq.sv      |
+| wakeseq | clock gate, synchroniser, hold at count 8, release and READY at count 24  | rtl/wakeseq.sv, flow/wakeseq |
 
 ## 2 Pins
 
@@ -89,8 +93,10 @@ is not met, and a part that is not built, stands in signoff/pending.
 | logic_bench       | 0 failures         | 0             |               |               | RTL and gates    | yes |
 | noise, stretch    | at most 45 nV/rtHz | 126.3 nV/rtHz |               |               | extracted core   | no  |
 | offset, stretch   | sigma at most 5 mV | 13.2 mV, 30 samples |         |               | extracted core   | no  |
-| model_agreement   | at most 2 deg      | not built     |               |               | model            | no  |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built | | | flow | no |
+| model_agreement   | at most 2 deg      | 0.25 deg      | 0.18 deg      | 0.32 deg      | model and extracted core | yes |
+| flow_setup        | at least 0 ns      | 5.465 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
+| flow_hold         | at least 0 ns      | 0.130 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
+| flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
 trim of five mismatch samples at the trim's ends (row phase_samples), and the
@@ -112,8 +118,9 @@ tt, slow and fast with the other cells as schematics. It covers 14,532 um2
 
 ## 4 Use
 
-The EDA tools (ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog)
-and the kit under PDK_ROOT come with the machine. The Python packages are
+The EDA tools (ngspice, xschem, Magic, Netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, OpenVAF, Icarus Verilog) and the kit
+under PDK_ROOT come with the machine. The Python packages are
 installed and the main job is run by the commands below.
 
 ```
@@ -138,10 +145,15 @@ The further targets are listed below.
 | make layout-plot       | redraws doc/dccii_layout.png from the GDS                                 |
 | make blocks CORNER=tt  | the block benches                                                         |
 | make match             | the device-pair and DCCII port benches with 30 mismatch samples at tt     |
-| make logic-bench       | the sequencer's Icarus bench                                              |
+| make logic-bench       | the sequencer's Icarus bench on the RTL and on the routed gates           |
+| make logic             | the Icarus bench, then the worst setup and hold slack of the routed sequencer at its slow and fast Liberty corners with a 5 % derate, and its routing violations |
+| make model CORNER=slow | fits the model's parameters to the block benches of the extracted core and prints them with the model's lag against the transistors' at 0.3, 1 and 3 MHz |
+| make sweep             | the records too long for CI (7.6 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
 
-The targets `make model`, `make sweep` and `make logic` (with the OpenROAD
-flow) are not built yet and stop with an error.
+`make sim` runs the whole macro with the sequencer at one corner (the tone
+bench through `signoff sim`), prints where the transient is as it goes, and
+ends with the trim code, the lag, the OUT/IN ratio, the READY time and the
+path of a plot of IN, OUT and READY beside the run.
 
 ## 5 Sign-off
 

@@ -1,0 +1,246 @@
+# apf: 90-degree all-pass macro, IHP SG13G2
+
+## 1 Description
+
+`apf` is a first-order voltage-mode all-pass section for the 1 MHz IF of a
+duty-cycled low-IF receiver. It gives 90 degrees of lag at 1 MHz with a flat
+magnitude, and drops to leakage in power-down. The section is built around a
+CMOS differential current conveyor (DCCII) with a mixed translinear loop,
+after "A CMOS DCCII with a Grounded Capacitor Based Cascadable All-Pass Filter
+Application" (Metin, Herencsar, Vrba), sections 2 and 3. IN drives Y, XN
+drives R1 (8 kOhm) in series with the grounded capacitor C, R2 (32 kOhm)
+returns Z to XP, and a PMOS source follower buffers Z to OUT. With unity port
+gains the transfer is H(s) = (1 - sCR1)/(1 + sCR1), so the lag is
+2 atan(wR1C).
+
+C is a 17.2 pF cap_cmim with binary units of 0.8, 1.6 and 3.2 pF switched at
+the bottom plate by TRIM[2:0]. A transmission gate between CAP and the
+capacitor node holds the capacitor's charge in power-down, so the node is
+already at its level when the macro wakes. A sequencer on DVDD counts CLK
+cycles after EN rises, closes the hold switch, then releases OUT and raises
+READY.
+
+Every figure in this datasheet names the run that made it and its source.
+"Extracted core" means the DCCII with R1 and R2 as drawn and extracted
+(capacitance only) with the other cells as schematics, "schematic" means every
+cell as a schematic with the kit's junction areas and estimated wire loads,
+and "model" means the Verilog-A model of section 6.
+
+## 2 Pins
+
+The pins of the macro are listed in the following table.
+
+| pin       | direction | domain | function                                                   |
+|-----------|-----------|--------|------------------------------------------------------------|
+| AVDD      | supply    | 3.0 to 3.6 V | analog supply                                        |
+| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs                 |
+| VSS       | ground    |        | common ground and substrate                                |
+| IN        | input     | AVDD   | Y input, DC coupled, common mode equal to VCM              |
+| OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release |
+| VCM       | output    | AVDD   | AVDD/2 reference for the driving stage                     |
+| IREF      | input     | AVDD   | 10 uA bias current into the macro                          |
+| EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous                       |
+| CLK       | input     | DVDD   | 16 MHz sequencer clock, may keep running while EN is 0     |
+| TRIM[2:0] | input     | DVDD   | capacitor trim code, static, default 3'b011                |
+| READY     | output    | DVDD   | 1 once OUT is released                                     |
+
+## 3 Operating conditions
+
+The macro is specified under the conditions below. The sign-off corners
+combine them as shown in the second table.
+
+| parameter                      | min    | typ    | max    | unit |
+|--------------------------------|--------|--------|--------|------|
+| AVDD                           | 3.0    | 3.3    | 3.6    | V    |
+| DVDD                           | 1.08   | 1.2    | 1.32   | V    |
+| temperature                    | -40    | 27     | 85     | C    |
+| IREF                           |        | 10     |        | uA   |
+| CLK frequency                  |        | 16     |        | MHz  |
+| IN amplitude, for THD below -46 dB |    |        | 0.4    | V peak |
+| source impedance at IN         |        | 100    |        | Ohm  |
+| load at OUT                    |        | 2      |        | pF   |
+
+| corner | process | AVDD  | DVDD   | temperature | resistors and capacitors |
+|--------|---------|-------|--------|-------------|--------------------------|
+| tt     | tt      | 3.3 V | 1.2 V  | 27 C        | typical                  |
+| slow   | ss      | 3.0 V | 1.08 V | -40 C       | wcs                      |
+| fast   | ff      | 3.6 V | 1.32 V | 85 C        | bcs                      |
+
+The IN amplitude limit comes from the THD record of section 8 (`make sweep`
+at commit ac96711, tt, extracted core), where 0.4 V peak gives -55.0 dB and
+0.5 V peak -41.0 dB.
+
+## 4 Electrical characteristics
+
+The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
+(commit f15ce69). Min and max are over the three corners, and typical is the
+tt corner.
+
+| parameter                                  | min     | typ     | max     | limit          | source         |
+|--------------------------------------------|---------|---------|---------|----------------|----------------|
+| lag at 1 MHz after trim                    | 88.66   | 88.93   | 93.99   | 85 to 95 deg   | extracted core |
+| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.73 | 0.73 | 0.83 | 1.0 dB max  | extracted core |
+| THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.3   | -46 dB max     | extracted core |
+| active supply current (AVDD, DVDD, IREF)   |         | 330.8   |         | 400 uA max at tt | extracted core |
+| power-down current (AVDD, DVDD, IREF)      | 0.157   | 0.230   | 0.756   | 1 uA max       | extracted core |
+| wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted core |
+| hold droop over 100 ms at 85 C             | 17.0    | 17.0    | 23.5    | 50 mV max      | extracted core |
+| lag of the whole macro with the sequencer  | 88.67   | 88.92   | 93.95   | 85 to 95 deg   | extracted core |
+| least phase margin of the feedback loops   | 49.3    | 51.0    | 51.2    | 45 deg min     | extracted core |
+| model lag against the transistors at 1 MHz | 0.18    | 0.25    | 0.32    | 2 deg max      | model and extracted core |
+| input-referred noise at 1 MHz              |         | 126.2   |         | 45 nV/rtHz (stretch) | extracted core |
+| output offset, sigma of 30 samples         |         | 13.2    |         | 5 mV (stretch) | extracted core |
+
+The two stretch rows are not met. The noise is set by the degenerated copies
+into Z and their resistors, and the offset by the current mismatch of the
+copies into R2. The model row comes from the model bench of section 6.
+
+The phase of five mismatch samples at the trim's ends and at the crossings of
+passives against temperature is judged by the project's own row
+phase_samples. It is met at slow (93.86 to 94.19 deg), fast (88.53 to
+88.83 deg) and ff, 3.6 V, -40 C, bcs (86.89 to 87.19 deg), and not met at
+ss, 3.0 V, 85 C, wcs, where every sample lies between 95.52 and 95.86 deg
+(sign-off run of signoff/apf_phase.toml, commit f15ce69, extracted core). The
+excess lag of the section, about 2.1 deg at tt, is systematic, and the trim
+saturates at code 0 there.
+
+## 5 Trim procedure
+
+The code is found once per process corner at 27 C and 3.3 V, and held over
+supply and temperature. The trim search simulates the lag at 1 MHz for the
+eight codes and picks the one nearest 90 deg, the lower code on a tie
+(`make trim CORNER=slow`). The table gives the codes and the lag before trim
+(code 3) and after, from the trim bench of the same sign-off run (extracted
+core).
+
+| corner | code | lag at code 3 | lag after trim |
+|--------|------|---------------|----------------|
+| tt     | 2    | 91.29 deg     | 88.93 deg      |
+| slow   | 0    | 101.36 deg    | 93.99 deg      |
+| fast   | 7    | 80.13 deg     | 88.66 deg      |
+
+A step of the code adds 0.8 pF, about 2.4 deg at 1 MHz (trim search at tt, 86.46 to 88.93 deg from code 1 to 2). The trim
+covers the RC product from 0.87 to 1.16 of nominal, so it saturates at code 0
+on slow passives and at code 7 on fast ones.
+
+The held code moves the lag with temperature and supply as below (record
+conditions of `make sweep` at commit ac96711, section 8, extracted core). The
+lag rises by about 1.7 deg from -40 to 85 C. The kit's rppd model rises by
+170 ppm/K, 2.1 % over the range, which alone accounts for about 1.2 deg at
+90 deg of lag.
+
+| process | code | -40 C    | 27 C     | 85 C     | 3.0 V, 27 C | 3.6 V, 27 C |
+|---------|------|----------|----------|----------|-------------|-------------|
+| tt      | 2    | 88.14    | 88.93    | 89.80    | 88.91       | 88.93       |
+| slow    | 0    | 94.02    | 94.81    | 95.70    | 94.78       | 94.82       |
+| fast    | 7    | 87.02    | 87.80    | 88.66    | 87.79       | 87.80       |
+
+The slow process holds its passives at wcs in this sweep, so its rows above
+55 C are the crossing that phase_samples misses, at 3.3 V rather than 3.0 V.
+
+## 6 Model
+
+model/apf.va is the transfer of the DCCII paper's section 3 written with ddt
+on internal nodes: the port relations of Eq. 1 with first-order alpha and beta
+poles (Eq. 6), X terminals of rX (1 + s tau), R1 with the hold switch's
+resistance, C at the code, and R2. The Z pole and the buffer's pole multiply
+both branches, so they are folded into both beta terms, and the capacitance at
+the capacitor node is part of C. Its Z row carries one entry that the paper's
+conveyor lacks, a Y-to-Z admittance from the currents that the X nodes' own
+admittance draws through the copies (design note Model lag short of the
+transistors).
+
+The model bench (`make model CORNER=slow`) runs the block benches of the
+extracted core at the corner, fits the parameters by least squares over 0.1
+to 10 MHz, and compares the model's lag with the transistors' at the code
+that the trim search picks. The table gives the fitted parameters and the
+comparison (model bench, this session's runs, extracted core).
+
+| parameter                       | tt        | slow      | fast      |
+|---------------------------------|-----------|-----------|-----------|
+| code                            | 2         | 0         | 7         |
+| beta_n, beta_p (with the buffer)| 0.980, 0.992 | 0.978, 0.988 | 0.981, 0.996 |
+| tau_beta_n, tau_beta_p          | 2.81, 2.29 ns | 2.68, 2.50 ns | 2.92, 2.35 ns |
+| alpha_n, alpha_p                | 0.989, 0.994 | 0.989, 0.994 | 0.989, 0.994 |
+| tau_alpha_n, tau_alpha_p        | 3.14, 1.58 ns | 2.87, 1.44 ns | 3.46, 1.74 ns |
+| rXN, rXP                        | 53.6, 57.7 Ohm | 52.7, 55.7 Ohm | 56.7, 62.1 Ohm |
+| tau of rXN, rXP                 | 180, 428 ns | 163, 418 ns | 189, 413 ns |
+| R1, R2                          | 8.00, 31.95 kOhm | 8.72, 34.80 kOhm | 7.28, 29.08 kOhm |
+| Y-to-Z admittance               | 0.44 uS, 132 fF | 0.35 uS, 100 fF | 0.57 uS, 171 fF |
+| hold switch                     | 180 Ohm   | 264 Ohm   | 158 Ohm   |
+| C                               | 19.04 pF  | 19.15 pF  | 20.76 pF  |
+| lag at 0.3 MHz, transistors and model | 32.26, 32.16 | 35.10, 35.02 | 32.05, 31.94 |
+| lag at 1 MHz, transistors and model   | 88.93, 88.68 | 93.99, 93.81 | 88.66, 88.34 |
+| lag at 3 MHz, transistors and model   | 148.28, 147.91 | 150.69, 150.43 | 148.93, 148.11 |
+
+The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.07 s of CPU
+time against 7.0 s for the transistors (record cpu_tt of `make sweep` at
+commit ac96711, ngspice start-up included), about 100 times faster. Over that
+band its lag stays between 0.54 deg below and 0.03 deg below the
+transistors' at every code (record frequency_tt, second plot of section 8).
+
+## 7 Power-down and wake-up
+
+EN rising enables the clock gate, and two flip-flops synchronise it. en_core
+then turns on the bias, the reference, the DCCII and the buffer. At count 8
+the hold switch closes, once XN and VCM are back at the held level, and at
+count 24 the buffer output is released and READY rises. EN falling opens the
+hold switch and turns every block off at once, with no clock needed. In
+power-down no flip-flop receives a clock edge, whether CLK runs or not, and
+OUT is held at VSS. The timing with a 16 MHz CLK is given below.
+
+| event                                   | time after EN rises     | source              |
+|-----------------------------------------|-------------------------|---------------------|
+| en_core high, bias and core on          | 2 to 3 CLK periods      | sequencer RTL       |
+| hold switch closed (count 8)            | 0.6 to 0.7 us           | sequencer RTL       |
+| OUT released, READY high (count 24)     | 1.61 us (1.625 us max)  | pd bench, every corner, extracted core |
+| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench, extracted core |
+| power-down after EN falls               | immediate, asynchronous | sequencer RTL       |
+
+The sequencer is placed and routed by the stock OpenROAD flow on the kit's
+standard cells (flow/wakeseq, 42.24 by 41.58 um), and every whole-macro
+bench simulates its routed netlist. Its timing after routing is given below
+(flow bench, this session's run of scripts/flow.sh, parasitics extracted by
+OpenROAD with a 5 % derate).
+
+| figure                         | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | limit |
+|--------------------------------|---------------------|---------------------|-------|
+| worst setup slack at 16 MHz    | 5.465 ns            | 5.931 ns            | 0 ns min |
+| worst hold slack               | 0.385 ns            | 0.130 ns            | 0 ns min |
+| detailed-routing violations    | 0                   |                     | 0     |
+
+The hold switch keeps the capacitor node within 17.0 to 23.5 mV over 100 ms
+of power-down at 85 C (hold bench), so the section needs no recharge of C on
+waking. A duty-cycled receiver should raise EN at least 3 us before it uses
+OUT.
+
+## 8 Typical characteristics
+
+The plots below are drawn by scripts/plot_sweeps.py from the records in
+doc/sweeps, which one run of `make sweep` at commit ac96711 wrote (7.6 minutes
+of wall time). The frequency responses of every code come from the model at
+each corner, the agreement plot compares the model with the transistors at
+tt, and the other plots come from the transistors with the extracted core.
+Failed points, where a sweep has them, stay in the records with their
+reason.
+
+![Lag and magnitude against frequency for every code, model](plots/apf_frequency.png)
+
+![Model and transistors at tt](plots/apf_model_agreement.png)
+
+![Lag at 1 MHz against temperature and supply at the held code](plots/apf_phase_conditions.png)
+
+![THD at OUT against input amplitude, tt](plots/apf_thd.png)
+
+![Wake-up at tt](plots/apf_wake.png)
+
+## 9 Layout
+
+The core (the DCCII with R1 and R2) is drawn by layout/dccii.tcl from the
+kit's device generators. It covers 104.4 by 139.2 um. R1 and R2 are five equal
+rppd units in one row (R2 R2 R1 R2 R2) with dummies, the copy pairs are placed
+A B B A, the two X stages are mirrored about one axis, and the input follower
+sits in an isolated p-well tied to its source. The core is clean in the kit's
+DRC and matches its schematic in LVS (signoff/dccii.toml).
+
+![Drawn core](dccii_layout.png)
