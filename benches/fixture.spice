@@ -42,13 +42,18 @@ vsig   sig vcm sin(0 0.3 1meg)
 .endif
 rsig   sig IN 100
 
-* CLK and EN through 1 kOhm
+* CLK and EN through 1 kOhm, with the wire to each pin
+* Without the wire, the clock gate's input alone loads CLK (about 7 fF), and
+* the transients stopped with 'timestep too small' on CLK edges at every
+* corner, at random edges.
 vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n {clk_pulses})
 rclk   clk_drive clk 1k
+cclk   clk 0 50f
 ven    en_drive 0 pwl(0 0 {en_rise} 0 {en_rise + 1n} {dvdd}
 +                     {en_fall} {dvdd} {en_fall + 1n} 0
 +                     {en_again} 0 {en_again + 1n} {dvdd})
 ren    en_drive EN 1k
+cen    EN 0 50f
 
 * trim code
 vtrim0 trim0_drive 0 {t0*dvdd}

@@ -38,6 +38,40 @@ foreach inst [$block getInsts] {
   $inst rename [plain_name [$inst getName] inst_taken]
 }
 
+# ---------------------------------------------------------------- wire loads
+# The CDL holds no wires, so each net's extracted capacitance, coupling
+# included, goes to VSS as one capacitor. The platform's rules are typical.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+write_spef $::env(FLOW_SPEF)
+
+set handle [open $::env(FLOW_SPEF)]
+set spef [read $handle]
+close $handle
+if {![regexp -line {^\*C_UNIT\s+1\s+PF\s*$} $spef]} {
+  error "flow_netlist: $::env(FLOW_SPEF) does not give capacitance in pF"
+}
+set net_names [dict create]
+foreach {whole index name} [regexp -all -inline -line {^\*(\d+)\s+(\S+)\s*$} $spef] {
+  dict set net_names $index $name
+}
+set wire_loads {}
+foreach {whole index total} [regexp -all -inline -line {^\*D_NET\s+\*(\d+)\s+(\S+)\s*$} $spef] {
+  if {![dict exists $net_names $index] || ![string is double -strict $total]} {
+    error "flow_netlist: unreadable net *$index in $::env(FLOW_SPEF)"
+  }
+  lappend wire_loads [dict get $net_names $index] $total
+}
+set signal_nets 0
+foreach net [$block getNets] {
+  if {![$net isSpecial] && [$net getSigType] ni {POWER GROUND}} {
+    incr signal_nets
+  }
+}
+if {[llength $wire_loads] / 2 != $signal_nets} {
+  error "flow_netlist: [expr {[llength $wire_loads] / 2}] extracted nets of $signal_nets"
+}
+
 # ---------------------------------------------------------------- CDL
 # Cells without a subcircuit (fill) are left out of the CDL.
 write_cdl -masters $masters $::env(FLOW_CDL)
@@ -53,7 +87,12 @@ if {[lsort $routed_ports] ne [lsort $ports]} {
   error "flow_netlist: routed pins '$routed_ports' differ from '$ports'"
 }
 regsub -line -nocase {^\.SUBCKT\s+wakeseq\s} $text {.SUBCKT wakeseq_routed } text
-regsub -line -nocase {^\.ENDS\s+wakeseq\s*$} $text {.ENDS wakeseq_routed} text
+set loads "* wire loads, extracted\n"
+set count 0
+foreach {name total} $wire_loads {
+  append loads [format "cwire%d %s VSS %.4gf\n" [incr count] $name [expr {$total * 1000}]]
+}
+regsub -line -nocase {^\.ENDS\s+wakeseq\s*$} $text "${loads}.ENDS wakeseq_routed" text
 
 # ---------------------------------------------------------------- subcircuit
 set handle [open $::env(FLOW_SPICE) w]

@@ -36,7 +36,8 @@ The blocks are listed in the following table. Every leaf cell is an xschem
 schematic in sg13_hv devices, the level above is hand-written SPICE
 (spice/apf.spice), and the sequencer is SystemVerilog placed and routed on the
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
-netlist every whole-macro bench simulates. The dccii is also drawn by
+netlist, with the extracted wire capacitance of each net, every whole-macro
+bench simulates. The dccii is also drawn by
 layout/dccii.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |

@@ -199,7 +199,8 @@ OUT is held at VSS. The timing with a 16 MHz CLK is given below.
 
 The sequencer is placed and routed by the stock OpenROAD flow on the kit's
 standard cells (flow/wakeseq, 42.24 by 41.58 um), and every whole-macro
-bench simulates its routed netlist. Its timing after routing is given below
+bench simulates its routed netlist with the wire capacitance that OpenROAD
+extracts. Its timing after routing is given below
 (flow bench, this session's run of scripts/flow.sh, parasitics extracted by
 OpenROAD with a 5 % derate).
 

@@ -62,3 +62,44 @@ the 0.5 ns step of `make sim`.
 
 A 1 ns step saves only a seventh of the run time at tt and still stops at
 slow, so the whole-macro transients keep the 0.5 ns step.
+
+## Routed sequencer
+
+The first whole CI run with the routed sequencer (commit 4132aef) stopped 9
+of the 15 whole-macro transients with 'timestep too small', every one a few
+tenths of a ns into a rising CLK edge: tone at slow and fast, pd at slow and
+fast, wake and thd at fast, and hold at 85 C at all three corners. The
+sequencer alone, with CLK and EN through 1 kOhm as in the bench fixture,
+stopped the same way at slow (2.44 us) and at fast, so the analog part is not
+needed for it. Which edge fails moves with any small change of the step
+history (a 0.45 ns step, a tighter vntol and an abstol of 100 pA each passed
+one failing tone deck at slow, and a 1e-3 reltol failed it sooner), so a
+single passing run proves little.
+
+The runs of the sequencer alone to 12 us at the three corners gave these
+results.
+
+| bench change                              | slow        | tt          | fast        |
+|-------------------------------------------|-------------|-------------|-------------|
+| none                                      | stops 2.13 us | runs      | stops 3.38 us |
+| method=trap                               | runs        | stops 2.69 us | runs      |
+| 50 fF at CLK                              | runs        | runs        | runs        |
+| method=trap, 50 fF at CLK                 | runs        | runs        | runs        |
+
+Only the clock gate's input loads the CLK pin (about 7 fF with its wire), so
+the pin follows the 1 kOhm source with a time constant of a few ps. The bench
+fixture now puts 50 fF on CLK and on EN, the wire from the clock source and
+the enable's driver to the macro, and the routed netlist carries the wire
+capacitance of each net that OpenROAD extracts (0.2 to 7.8 fF). With both,
+the six failing tone, pd, wake and thd transients ran at their corners
+(signoff sim, one bench and corner a run). The hold bench at 85 C still
+stopped at tt and fast. It runs under a 50 us step limit, and ngspice ties
+its least step to that limit (6e-17 s against 6e-22 s under 0.5 ns), so a
+CLK edge that needs a smaller step stops it. Forcing a 0.5 ns step over the
+active spell by a source with a corner every 0.5 ns did not help. The hold
+bench now drives the analog part's EN_CORE, CAP_ON and OUT_ON with the
+sequencer's timing for the same EN (2.125, 2.625 and 3.625 us, all low at
+6.02 us) through 1 kOhm, and leaves the sequencer out. It gave 16.8, 18.8 and
+23.5 mV at tt, slow and fast at 85 C, against 17.3, 19.5 and 23.3 mV with the
+sequencer. The whole CI run that followed is the check across every bench.
+The cause inside ngspice is not understood.
