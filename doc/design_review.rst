@@ -230,6 +230,10 @@ section 7) was read by arithmetic once more, and gave these findings.
        still collapsed on later CLK edges at slow, so the step stays at
        0.5 ns (design note Time step collapse on CLK edges). The pd and
        wake benches were shortened instead.
-     - CI run time, printed by ``.ci/run``: 1002 s of wall time on 8 cores
-       and 102 CPU-minutes, which is still above the 60 CPU-minutes aimed
-       at. The wake, thd, tone, pd and hold transients take 92 of them.
+     - CI run time, printed by ``.ci/run`` at commit 2430354: 1687 s of
+       wall time on 8 cores and 154 CPU-minutes, which is far above the 60
+       CPU-minutes aimed at. The wake, thd, tone, pd and supply transients
+       with the routed sequencer take about 139 of them. The wire loads on
+       CLK, EN and the routed nets, which keep those transients from
+       stopping, made the tone bench at tt 13 % slower (make sim, 7.0 to
+       7.9 minutes on one core).

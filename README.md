@@ -74,27 +74,29 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run`. The dccii is the
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit 2430354. The dccii is the
 extracted layout (capacitance only) in every bench, and the other cells are
-schematics with the kit's junction areas and estimated wire loads. A row that
-is not met, and a part that is not built, stands in signoff/pending.
+schematics with the kit's junction areas and estimated wire loads. The hold
+bench drives the analog part with the sequencer's timing and leaves the
+sequencer out (design note Time step collapse on CLK edges). A row that is
+not met stands in signoff/pending.
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
 | phase             | 85 to 95 deg       | 88.93 deg     | 93.99 deg     | 88.66 deg     | extracted core   | yes |
 | magnitude, worst of 10 samples | at most 1.0 dB | 0.73 dB | 0.83 dB    | 0.76 dB       | extracted core   | yes |
 | thd               | below -46 dB       | -59.5 dB      | -51.3 dB      | -57.7 dB      | extracted core   | yes |
-| active_current    | at most 400 uA     | 330.8 uA      |               |               | extracted core   | yes |
-| powerdown_current | at most 1 uA       | 0.230 uA      | 0.157 uA      | 0.756 uA      | extracted core   | yes |
+| active_current    | at most 400 uA     | 331.7 uA      |               |               | extracted core   | yes |
+| powerdown_current | at most 1 uA       | 0.231 uA      | 0.158 uA      | 0.808 uA      | extracted core   | yes |
 | wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted core   | yes |
-| hold_droop, 85 C  | at most 50 mV      | 17.0 mV       | 19.1 mV       | 23.5 mV       | extracted core   | yes |
+| hold_droop, 85 C  | at most 50 mV      | 16.8 mV       | 18.8 mV       | 23.5 mV       | extracted core, analog part | yes |
 | function_typ      | 85 to 95 deg       | 88.92 deg     |               |               | extracted core   | yes |
 | function          | 85 to 95 deg       | 88.92 deg     | 93.95 deg     | 88.67 deg     | extracted core   | yes |
 | stability         | at least 45 deg    | 51.0 deg      | 51.2 deg      | 49.3 deg      | extracted core   | yes |
-| logic_bench       | 0 failures         | 0             |               |               | RTL and gates    | yes |
+| logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
 | noise, stretch    | at most 45 nV/rtHz | 126.3 nV/rtHz |               |               | extracted core   | no  |
-| offset, stretch   | sigma at most 5 mV | 13.2 mV, 30 samples |         |               | extracted core   | no  |
-| model_agreement   | at most 2 deg      | 0.25 deg      | 0.18 deg      | 0.32 deg      | model and extracted core | yes |
+| offset, stretch   | sigma at most 5 mV | 12.7 mV, 30 samples |         |               | extracted core   | no  |
+| model_agreement   | at most 2 deg      | 0.25 deg      | 0.18 deg      | 0.33 deg      | model and extracted core | yes |
 | flow_setup        | at least 0 ns      | 5.465 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_hold         | at least 0 ns      | 0.130 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
@@ -106,11 +108,11 @@ the extracted core.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 93.86 to 94.19 deg | 109 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 88.53 to 88.83 deg | 128 mV   | yes |
+| slow          | ss, 3.0 V, -40 C, wcs                   | 93.84 to 94.16 deg | 109 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 88.51 to 88.81 deg | 128 mV   | yes |
 | fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 95.52 to 95.86 deg | 134 mV   | no, phase above 95 deg |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.89 to 87.19 deg | 104 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 95.51 to 95.83 deg | 134 mV   | no, phase above 95 deg |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.86 to 87.17 deg | 104 mV   | yes |
 
 The drawn core (signoff/dccii.toml) is clean in the kit's DRC, matches its
 schematic in LVS, and gives 88.93, 93.99 and 88.66 deg in the phase row at
@@ -154,7 +156,8 @@ The further targets are listed below.
 `make sim` runs the whole macro with the sequencer at one corner (the tone
 bench through `signoff sim`), prints where the transient is as it goes, and
 ends with the trim code, the lag, the OUT/IN ratio, the READY time and the
-path of a plot of IN, OUT and READY beside the run.
+path of a plot of IN, OUT and READY beside the run. It took 7.9 minutes on
+one core at tt at commit 2430354.
 
 ## 5 Sign-off
 

@@ -73,7 +73,7 @@ at commit ac96711, tt, extracted core), where 0.4 V peak gives -55.0 dB and
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit f15ce69). Min and max are over the three corners, and typical is the
+(commit 2430354). Min and max are over the three corners, and typical is the
 tt corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
@@ -81,26 +81,29 @@ tt corner.
 | lag at 1 MHz after trim                    | 88.66   | 88.93   | 93.99   | 85 to 95 deg   | extracted core |
 | magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.73 | 0.73 | 0.83 | 1.0 dB max  | extracted core |
 | THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.3   | -46 dB max     | extracted core |
-| active supply current (AVDD, DVDD, IREF)   |         | 330.8   |         | 400 uA max at tt | extracted core |
-| power-down current (AVDD, DVDD, IREF)      | 0.157   | 0.230   | 0.756   | 1 uA max       | extracted core |
+| active supply current (AVDD, DVDD, IREF)   |         | 331.7   |         | 400 uA max at tt | extracted core |
+| power-down current (AVDD, DVDD, IREF)      | 0.158   | 0.231   | 0.808   | 1 uA max       | extracted core |
 | wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted core |
-| hold droop over 100 ms at 85 C             | 17.0    | 17.0    | 23.5    | 50 mV max      | extracted core |
+| hold droop over 100 ms at 85 C             | 16.8    | 16.8    | 23.5    | 50 mV max      | extracted core, analog part |
 | lag of the whole macro with the sequencer  | 88.67   | 88.92   | 93.95   | 85 to 95 deg   | extracted core |
 | least phase margin of the feedback loops   | 49.3    | 51.0    | 51.2    | 45 deg min     | extracted core |
-| model lag against the transistors at 1 MHz | 0.18    | 0.25    | 0.32    | 2 deg max      | model and extracted core |
+| model lag against the transistors at 1 MHz | 0.18    | 0.25    | 0.33    | 2 deg max      | model and extracted core |
 | input-referred noise at 1 MHz              |         | 126.2   |         | 45 nV/rtHz (stretch) | extracted core |
-| output offset, sigma of 30 samples         |         | 13.2    |         | 5 mV (stretch) | extracted core |
+| output offset, sigma of 30 samples         |         | 12.7    |         | 5 mV (stretch) | extracted core |
 
 The two stretch rows are not met. The noise is set by the degenerated copies
 into Z and their resistors, and the offset by the current mismatch of the
-copies into R2. The model row comes from the model bench of section 6.
+copies into R2. The model row comes from the model bench of section 6. The
+hold bench drives the analog part with the sequencer's timing instead of
+running the sequencer, because its CLK edges stopped that long transient in
+ngspice (design note Time step collapse on CLK edges).
 
 The phase of five mismatch samples at the trim's ends and at the crossings of
 passives against temperature is judged by the project's own row
-phase_samples. It is met at slow (93.86 to 94.19 deg), fast (88.53 to
-88.83 deg) and ff, 3.6 V, -40 C, bcs (86.89 to 87.19 deg), and not met at
-ss, 3.0 V, 85 C, wcs, where every sample lies between 95.52 and 95.86 deg
-(sign-off run of signoff/apf_phase.toml, commit f15ce69, extracted core). The
+phase_samples. It is met at slow (93.84 to 94.16 deg), fast (88.51 to
+88.81 deg) and ff, 3.6 V, -40 C, bcs (86.86 to 87.17 deg), and not met at
+ss, 3.0 V, 85 C, wcs, where every sample lies between 95.51 and 95.83 deg
+(sign-off run of signoff/apf_phase.toml, commit 2430354, extracted core). The
 excess lag of the section, about 2.1 deg at tt, is systematic, and the trim
 saturates at code 0 there.
 
@@ -154,13 +157,14 @@ The model bench (`make model CORNER=slow`) runs the block benches of the
 extracted core at the corner, fits the parameters by least squares over 0.1
 to 10 MHz, and compares the model's lag with the transistors' at the code
 that the trim search picks. The table gives the fitted parameters and the
-comparison (model bench, this session's runs, extracted core).
+comparison (model bench of the sign-off run at commit 2430354, extracted
+core).
 
 | parameter                       | tt        | slow      | fast      |
 |---------------------------------|-----------|-----------|-----------|
 | code                            | 2         | 0         | 7         |
 | beta_n, beta_p (with the buffer)| 0.980, 0.992 | 0.978, 0.988 | 0.981, 0.996 |
-| tau_beta_n, tau_beta_p          | 2.81, 2.29 ns | 2.68, 2.50 ns | 2.92, 2.35 ns |
+| tau_beta_n, tau_beta_p          | 2.81, 2.29 ns | 2.68, 2.50 ns | 2.91, 2.16 ns |
 | alpha_n, alpha_p                | 0.989, 0.994 | 0.989, 0.994 | 0.989, 0.994 |
 | tau_alpha_n, tau_alpha_p        | 3.14, 1.58 ns | 2.87, 1.44 ns | 3.46, 1.74 ns |
 | rXN, rXP                        | 53.6, 57.7 Ohm | 52.7, 55.7 Ohm | 56.7, 62.1 Ohm |
@@ -169,9 +173,9 @@ comparison (model bench, this session's runs, extracted core).
 | Y-to-Z admittance               | 0.44 uS, 132 fF | 0.35 uS, 100 fF | 0.57 uS, 171 fF |
 | hold switch                     | 180 Ohm   | 264 Ohm   | 158 Ohm   |
 | C                               | 19.04 pF  | 19.15 pF  | 20.76 pF  |
-| lag at 0.3 MHz, transistors and model | 32.26, 32.16 | 35.10, 35.02 | 32.05, 31.94 |
-| lag at 1 MHz, transistors and model   | 88.93, 88.68 | 93.99, 93.81 | 88.66, 88.34 |
-| lag at 3 MHz, transistors and model   | 148.28, 147.91 | 150.69, 150.43 | 148.93, 148.11 |
+| lag at 0.3 MHz, transistors and model | 32.26, 32.15 | 35.10, 35.02 | 32.05, 31.92 |
+| lag at 1 MHz, transistors and model   | 88.93, 88.68 | 93.99, 93.81 | 88.66, 88.33 |
+| lag at 3 MHz, transistors and model   | 148.28, 147.91 | 150.69, 150.43 | 148.93, 148.29 |
 
 The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.07 s of CPU
 time against 7.0 s for the transistors (record cpu_tt of `make sweep` at
@@ -210,7 +214,7 @@ OpenROAD with a 5 % derate).
 | worst hold slack               | 0.385 ns            | 0.130 ns            | 0 ns min |
 | detailed-routing violations    | 0                   |                     | 0     |
 
-The hold switch keeps the capacitor node within 17.0 to 23.5 mV over 100 ms
+The hold switch keeps the capacitor node within 16.8 to 23.5 mV over 100 ms
 of power-down at 85 C (hold bench), so the section needs no recharge of C on
 waking. A duty-cycled receiver should raise EN at least 3 us before it uses
 OUT.
