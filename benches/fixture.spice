@@ -24,10 +24,14 @@ cirefg irefg irefs 1p
 * EN rises at en_rise, falls at en_fall and rises again at en_again, with
 * 1 ns edges. The defaults of the last two lie beyond every run.
 * A clk_pulses or tone_stop of 0 keeps CLK or the tone running to the end.
+* With sequencer=0 the analog part runs alone, and sources give EN_CORE,
+* CAP_ON and OUT_ON the sequencer's timing (core_on, cap_on and out_on, all
+* low at en_fall). READY is then held low.
 .subckt bench_apf IN OUT EN READY IREFO IREF
 + en_rise=2.02u en_fall=1 en_again=2
 + t0=1 t1=1 t2=0
 + clk_pulses=0 tone_stop=0
++ sequencer=1 core_on=2.125u cap_on=2.625u out_on=3.625u
 
 * supplies
 vavdd  avdd  0 pwl(0 0 1u {vdd})
@@ -65,5 +69,16 @@ rtrim2 trim2_drive trim2 1k
 
 * load and macro
 cout   OUT 0 2p
+.if (sequencer == 1)
 xdut   avdd dvdd 0 IN OUT vcm IREF EN clk trim0 trim1 trim2 READY apf
+.else
+vcore  core_drive 0 pwl(0 0 {core_on} 0 {core_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+rcore  core_drive en_core 1k
+vcap   cap_drive  0 pwl(0 0 {cap_on} 0 {cap_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+rcap   cap_drive  cap_on 1k
+vout   out_drive  0 pwl(0 0 {out_on} 0 {out_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+rout   out_drive  out_on 1k
+rready READY 0 1meg
+xana   avdd dvdd 0 IN OUT vcm IREF en_core cap_on out_on trim0 trim1 trim2 apf_analog
+.endif
 .ends bench_apf

@@ -134,7 +134,7 @@ set wr_singlescale
     return deck
 
 
-def cnode_deck(header, netlist, code, cap_level):
+def cnode_deck(header, netlist, code, cap_level, name):
     """The hold switch closed into the trim capacitor at the code, driven
     at CAP from the XN level."""
     bits = decks.trim_bits(code)
@@ -152,7 +152,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 {SWEEP}
-{table("cnode.txt", {"zcap": "1/(-i(vcap))"})}.endc
+{table(f"{name}.txt", {"zcap": "1/(-i(vcap))"})}.endc
 .end
 """
     return deck
@@ -176,14 +176,36 @@ def transistor_phases(settings, code):
     return [spice.need(found, f"phase_{index}", "transistors") for index in range(len(CHECK_HZ))]
 
 
-def model_phases(settings, parameters):
-    osdi = ROOT / MODEL[1]
+def model_deck(parameters, lines):
+    """The compiled model alone, driven at IN and loaded by 2 pF, under the control lines."""
     deck = "* apf model\n" + fit.model_card("apf_model", parameters)
     deck += "vsig   in 0 dc 0 ac 1\nnapf   in out 0 apf_model\ncout   out 0 2p\n"
-    deck += f".control\npre_osdi {osdi}\nset num_threads=1\n"
-    deck += "\n".join(phase_lines()) + "\n.endc\n.end\n"
-    found = spice.run(deck, settings["dir"], "model")
+    deck += f".control\npre_osdi {ROOT / MODEL[1]}\nset num_threads=1\n"
+    return deck + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def model_phases(settings, parameters):
+    found = spice.run(model_deck(parameters, phase_lines()), settings["dir"], "model")
     return [spice.need(found, f"phase_{index}", "model") for index in range(len(CHECK_HZ))]
+
+
+# ---------------------------------------------------------------- fit
+def fit_blocks(settings, header, folder, codes):
+    """Port, buffer and capacitor-node benches, and the model's parameters at
+    each code. The core and the buffer are run once, the capacitor node at
+    every code. Returns the port and buffer fits and the parameters by code."""
+    levels = spice.run(ports_deck(header, settings["netlist"]), folder, "ports")
+    ports = fit.dccii_ports(waves.read_table(folder / "ports.txt"))
+    spice.run(outbuf_deck(header, settings["netlist"], spice.need(levels, "z_dc", "ports")),
+              folder, "outbuf", waves_only=True)
+    buffer = fit.outbuf(waves.read_table(folder / "outbuf.txt"))
+    found = {}
+    for code in codes:
+        name = f"cnode_{code}"
+        deck = cnode_deck(header, settings["netlist"], code, spice.need(levels, "xn_dc", "ports"), name)
+        spice.run(deck, folder, name, waves_only=True)
+        found[code] = fit.model_parameters(ports, buffer, fit.cnode(waves.read_table(folder / f"{name}.txt")))
+    return ports, buffer, found
 
 
 # ---------------------------------------------------------------- main
@@ -196,16 +218,8 @@ def main():
     code = trim.nearest_code(search.search(settings))
     measured = transistor_phases(settings, code)
 
-    levels = spice.run(ports_deck(header, settings["netlist"]), folder, "ports")
-    ports = fit.dccii_ports(waves.read_table(folder / "ports.txt"))
-    spice.run(outbuf_deck(header, settings["netlist"], spice.need(levels, "z_dc", "ports")),
-              folder, "outbuf", waves_only=True)
-    buffer = fit.outbuf(waves.read_table(folder / "outbuf.txt"))
-    spice.run(cnode_deck(header, settings["netlist"], code, spice.need(levels, "xn_dc", "ports")),
-              folder, "cnode", waves_only=True)
-    node = fit.cnode(waves.read_table(folder / "cnode.txt"))
-
-    parameters = fit.model_parameters(ports, buffer, node)
+    ports, buffer, fitted = fit_blocks(settings, header, folder, [code])
+    parameters = fitted[code]
     modelled = model_phases(settings, parameters)
 
     print(f"code = {code}")

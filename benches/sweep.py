@@ -70,34 +70,13 @@ def transistor_response(settings, header, code):
 
 def model_response(settings, parameters, code):
     name = f"model_{code}"
-    deck = "* apf model\n" + fit.model_card("apf_model", parameters)
-    deck += "vsig   in 0 dc 0 ac 1\nnapf   in out 0 apf_model\ncout   out 0 2p\n"
-    deck += f".control\npre_osdi {model.ROOT / model.MODEL[1]}\nset num_threads=1\n"
-    deck += "\n".join(response_lines(f"{name}.txt")) + "\n.endc\n.end\n"
-    spice.run(deck, settings["dir"], name, waves_only=True)
+    spice.run(model.model_deck(parameters, response_lines(f"{name}.txt")), settings["dir"], name, waves_only=True)
     return response(settings["dir"], name)
-
-
-def model_parameters(settings, header, folder):
-    """The model's parameters for every code: the core and the buffer once,
-    the hold switch and the trim capacitor at each code."""
-    levels = spice.run(model.ports_deck(header, settings["netlist"]), folder, "ports")
-    ports = fit.dccii_ports(waves.read_table(folder / "ports.txt"))
-    spice.run(model.outbuf_deck(header, settings["netlist"], spice.need(levels, "z_dc", "ports")),
-              folder, "outbuf", waves_only=True)
-    buffer = fit.outbuf(waves.read_table(folder / "outbuf.txt"))
-    found = {}
-    for code in trim.CODES:
-        name = f"cnode_{code}"
-        deck = model.cnode_deck(header, settings["netlist"], code, spice.need(levels, "xn_dc", "ports"))
-        spice.run(deck.replace("cnode.txt", f"{name}.txt"), folder, name, waves_only=True)
-        found[code] = fit.model_parameters(ports, buffer, fit.cnode(waves.read_table(folder / f"{name}.txt")))
-    return found
 
 
 def frequency_records(settings, header, folder, corner, held):
     rows = []
-    parameters = model_parameters(settings, header, folder)
+    _, _, parameters = model.fit_blocks(settings, header, folder, trim.CODES)
     start = cpu_seconds()
     for code in trim.CODES:
         result, error = attempt(model_response, settings, parameters[code], code)

@@ -122,7 +122,7 @@ core).
 | slow   | 0    | 101.36 deg    | 93.99 deg      |
 | fast   | 7    | 80.13 deg     | 88.66 deg      |
 
-A step of the code adds 0.8 pF, about 2.4 deg at 1 MHz (trim search at tt, 86.46 to 88.93 deg from code 1 to 2). The trim
+A step of the code adds 0.8 pF, about 2.4 deg at 1 MHz (trim bench at tt in the same run, 86.46 to 88.93 deg from code 1 to 2). The trim
 covers the RC product from 0.87 to 1.16 of nominal, so it saturates at code 0
 on slow passives and at code 7 on fast ones.
 
@@ -197,15 +197,15 @@ OUT is held at VSS. The timing with a 16 MHz CLK is given below.
 |-----------------------------------------|-------------------------|---------------------|
 | en_core high, bias and core on          | 2 to 3 CLK periods      | sequencer RTL       |
 | hold switch closed (count 8)            | 0.6 to 0.7 us           | sequencer RTL       |
-| OUT released, READY high (count 24)     | 1.61 us (1.625 us max)  | pd bench, every corner, extracted core |
-| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench, extracted core |
+| OUT released, READY high (count 24)     | 1.606 to 1.607 us (1.625 us max) | pd bench at each corner, sign-off run at commit 2430354, extracted core |
+| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench at each corner, same run, extracted core |
 | power-down after EN falls               | immediate, asynchronous | sequencer RTL       |
 
 The sequencer is placed and routed by the stock OpenROAD flow on the kit's
 standard cells (flow/wakeseq, 42.24 by 41.58 um), and every whole-macro
 bench simulates its routed netlist with the wire capacitance that OpenROAD
 extracts. Its timing after routing is given below
-(flow bench, this session's run of scripts/flow.sh, parasitics extracted by
+(flow bench of the sign-off run at commit 2430354, parasitics extracted by
 OpenROAD with a 5 % derate).
 
 | figure                         | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | limit |
