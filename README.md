@@ -78,7 +78,9 @@ build/signoff/apf/spec/table.md), as run by `.ci/run` at commit 2430354. The dcc
 extracted layout (capacitance only) in every bench, and the other cells are
 schematics with the kit's junction areas and estimated wire loads. The hold
 bench drives the analog part with the sequencer's timing and leaves the
-sequencer out (design note Time step collapse on CLK edges). A row that is
+sequencer out (design note Time step collapse on CLK edges). Its figures come
+from `signoff sim signoff/apf.toml hold --at temp=85` at each corner at
+commit df371ec, where the bench took that form. A row that is
 not met stands in signoff/pending.
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
@@ -89,7 +91,7 @@ not met stands in signoff/pending.
 | active_current    | at most 400 uA     | 331.7 uA      |               |               | extracted core   | yes |
 | powerdown_current | at most 1 uA       | 0.231 uA      | 0.158 uA      | 0.808 uA      | extracted core   | yes |
 | wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted core   | yes |
-| hold_droop, 85 C  | at most 50 mV      | 16.8 mV       | 18.8 mV       | 23.5 mV       | extracted core, analog part | yes |
+| hold_droop, 85 C  | at most 50 mV      | 16.7 mV       | 18.8 mV       | 23.8 mV       | extracted core, analog part | yes |
 | function_typ      | 85 to 95 deg       | 88.92 deg     |               |               | extracted core   | yes |
 | function          | 85 to 95 deg       | 88.92 deg     | 93.95 deg     | 88.67 deg     | extracted core   | yes |
 | stability         | at least 45 deg    | 51.0 deg      | 51.2 deg      | 49.3 deg      | extracted core   | yes |
@@ -151,7 +153,7 @@ The further targets are listed below.
 | make logic-bench       | the sequencer's Icarus bench on the RTL and on the routed gates           |
 | make logic             | the Icarus bench, then the worst setup and hold slack of the routed sequencer at its slow and fast Liberty corners with a 5 % derate, and its routing violations |
 | make model CORNER=slow | fits the model's parameters to the block benches of the extracted core and prints them with the model's lag against the transistors' at 0.3, 1 and 3 MHz |
-| make sweep             | the records too long for CI (7.6 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
+| make sweep             | the records too long for CI (7.8 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
 
 `make sim` runs the whole macro with the sequencer at one corner (the tone
 bench through `signoff sim`), prints where the transient is as it goes, and

@@ -67,7 +67,7 @@ combine them as shown in the second table.
 | fast   | ff      | 3.6 V | 1.32 V | 85 C        | bcs                      |
 
 The IN amplitude limit comes from the THD record of section 8 (`make sweep`
-at commit ac96711, tt, extracted core), where 0.4 V peak gives -55.0 dB and
+at commit df371ec, tt, extracted core), where 0.4 V peak gives -55.0 dB and
 0.5 V peak -41.0 dB.
 
 ## 4 Electrical characteristics
@@ -84,7 +84,7 @@ tt corner.
 | active supply current (AVDD, DVDD, IREF)   |         | 331.7   |         | 400 uA max at tt | extracted core |
 | power-down current (AVDD, DVDD, IREF)      | 0.158   | 0.231   | 0.808   | 1 uA max       | extracted core |
 | wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted core |
-| hold droop over 100 ms at 85 C             | 16.8    | 16.8    | 23.5    | 50 mV max      | extracted core, analog part |
+| hold droop over 100 ms at 85 C             | 16.7    | 16.7    | 23.8    | 50 mV max      | extracted core, analog part, hold bench at commit df371ec |
 | lag of the whole macro with the sequencer  | 88.67   | 88.92   | 93.95   | 85 to 95 deg   | extracted core |
 | least phase margin of the feedback loops   | 49.3    | 51.0    | 51.2    | 45 deg min     | extracted core |
 | model lag against the transistors at 1 MHz | 0.18    | 0.25    | 0.33    | 2 deg max      | model and extracted core |
@@ -127,7 +127,7 @@ covers the RC product from 0.87 to 1.16 of nominal, so it saturates at code 0
 on slow passives and at code 7 on fast ones.
 
 The held code moves the lag with temperature and supply as below (record
-conditions of `make sweep` at commit ac96711, section 8, extracted core). The
+conditions of `make sweep` at commit df371ec, section 8, extracted core). The
 lag rises by about 1.7 deg from -40 to 85 C. The kit's rppd model rises by
 170 ppm/K, 2.1 % over the range, which alone accounts for about 1.2 deg at
 90 deg of lag.
@@ -178,8 +178,8 @@ core).
 | lag at 3 MHz, transistors and model   | 148.28, 147.91 | 150.69, 150.43 | 148.93, 148.29 |
 
 The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.07 s of CPU
-time against 7.0 s for the transistors (record cpu_tt of `make sweep` at
-commit ac96711, ngspice start-up included), about 100 times faster. Over that
+time against 6.7 s for the transistors (record cpu_tt of `make sweep` at
+commit df371ec, ngspice start-up included), about 90 times faster. Over that
 band its lag stays between 0.54 deg below and 0.03 deg below the
 transistors' at every code (record frequency_tt, second plot of section 8).
 
@@ -214,7 +214,7 @@ OpenROAD with a 5 % derate).
 | worst hold slack               | 0.385 ns            | 0.130 ns            | 0 ns min |
 | detailed-routing violations    | 0                   |                     | 0     |
 
-The hold switch keeps the capacitor node within 16.8 to 23.5 mV over 100 ms
+The hold switch keeps the capacitor node within 16.7 to 23.8 mV over 100 ms
 of power-down at 85 C (hold bench), so the section needs no recharge of C on
 waking. A duty-cycled receiver should raise EN at least 3 us before it uses
 OUT.
@@ -222,7 +222,7 @@ OUT.
 ## 8 Typical characteristics
 
 The plots below are drawn by scripts/plot_sweeps.py from the records in
-doc/sweeps, which one run of `make sweep` at commit ac96711 wrote (7.6 minutes
+doc/sweeps, which one run of `make sweep` at commit df371ec wrote (7.8 minutes
 of wall time). The frequency responses of every code come from the model at
 each corner, the agreement plot compares the model with the transistors at
 tt, and the other plots come from the transistors with the extracted core.

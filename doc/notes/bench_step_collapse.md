@@ -99,7 +99,7 @@ CLK edge that needs a smaller step stops it. Forcing a 0.5 ns step over the
 active spell by a source with a corner every 0.5 ns did not help. The hold
 bench now drives the analog part's EN_CORE, CAP_ON and OUT_ON with the
 sequencer's timing for the same EN (2.125, 2.625 and 3.625 us, all low at
-6.02 us) through 1 kOhm, and leaves the sequencer out. It gave 16.8, 18.8 and
-23.5 mV at tt, slow and fast at 85 C, against 17.3, 19.5 and 23.3 mV with the
-sequencer. The whole CI run that followed is the check across every bench.
+6.02 us) through 1 kOhm, and leaves the sequencer out (sequencer=0 of the
+bench fixture). It gave 16.7, 18.8 and 23.8 mV at tt, slow and fast at 85 C,
+against 17.3, 19.5 and 23.3 mV with the sequencer. The whole CI run that followed is the check across every bench.
 The cause inside ngspice is not understood.
