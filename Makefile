@@ -11,10 +11,12 @@ export TMPDIR ?= /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wakeseq.spice
 BLOCK_BENCHES := devhv dccii_ports op vcmref outbuf_hd2 outbuf_loop
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists logic logic-bench sim trim blocks match test signoff layout layout-plot rules model sweep clean
 
-all: netlists build/gds/dccii.gds build/model/apf.osdi
+all: netlists $(GDS) build/model/apf.osdi
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -39,18 +41,18 @@ logic-bench: build/netlist/wakeseq.spice
 	scripts/logic_bench.sh build/logic
 
 # ---------------------------------------------------------------- simulation
-sim: netlists build/gds/dccii.gds
+sim: netlists $(GDS)
 	$(PYTHON) scripts/sim.py --corner $(SIGNOFF_CORNER)
 
 trim: netlists
 	signoff sim signoff/apf.toml trim --corner $(patsubst typ,tt,$(CORNER))
 
-blocks: netlists build/gds/dccii.gds
+blocks: netlists $(GDS)
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim signoff/apf.toml $$bench --corner $(SIGNOFF_CORNER) || exit 1; \
 	done
 
-match: netlists build/gds/dccii.gds
+match: netlists $(GDS)
 	signoff sim signoff/apf.toml devpair --corner tt --samples 30
 	signoff sim signoff/apf.toml dccii_ports --corner tt --samples 30
 
@@ -58,7 +60,7 @@ match: netlists build/gds/dccii.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/gds/dccii.gds
+signoff: netlists $(GDS)
 	signoff run signoff/apf.toml
 
 # ---------------------------------------------------------------- drawn core
@@ -69,25 +71,25 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: netlists rules
 	signoff run signoff/dccii.toml
 
-rules: build/gds/dccii.gds
-	$(PYTHON) scripts/layout_rules.py build/gds/dccii.gds
+rules: $(GDS)
+	@for gds in $(GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
-build/gds/dccii.gds: layout/dccii.tcl scripts/resistor_layers.py
+build/gds/%.gds: layout/%.tcl scripts/resistor_layers.py
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dccii.tcl > build/gds/dccii.magic.log 2>&1
-	@test -f $@ || { tail -5 build/gds/dccii.magic.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1
+	@test -f $@ || { tail -5 build/gds/$*.magic.log >&2; exit 1; }
 	$(PYTHON) scripts/resistor_layers.py $@
 
-layout-plot: build/gds/dccii.gds scripts/layout_plot.py
-	$(PYTHON) scripts/layout_plot.py build/gds/dccii.gds doc/dccii_layout.png
+layout-plot: $(GDS) scripts/layout_plot.py
+	@for cell in $(DRAWN); do $(PYTHON) scripts/layout_plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # ---------------------------------------------------------------- model
 build/model/apf.osdi: model/apf.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-model: netlists build/gds/dccii.gds build/model/apf.osdi
+model: netlists $(GDS) build/model/apf.osdi
 	signoff sim signoff/apf.toml model --corner $(SIGNOFF_CORNER)
 
 # ---------------------------------------------------------------- long sweeps
@@ -95,7 +97,7 @@ model: netlists build/gds/dccii.gds build/model/apf.osdi
 # plots are committed.
 SWEEP_CORNERS := tt slow fast
 
-sweep: netlists build/gds/dccii.gds build/model/apf.osdi
+sweep: netlists $(GDS) build/model/apf.osdi
 	rm -rf build/sweep doc/sweeps
 	mkdir -p build/sweep doc/sweeps
 	@status=0; pids=; \
