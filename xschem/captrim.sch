@@ -28,9 +28,6 @@ N 1580 -100 1740 -100 {lab=CNODE}
 N 1740 -100 1900 -100 {lab=CNODE}
 C {lab_wire.sym} 420 -100 0 0 {name=l1 lab=CNODE}
 
-T {wire estimates} -300 -20 0 0 0.3 0.3 {}
-C {capa.sym} -240 -70 0 0 {name=CW1 value=30f}
-C {lab_pin.sym} -240 -40 0 0 {name=l36 lab=VSS}
 
 T {main capacitor, 17.2 pF} -140 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -70 0 0 {name=CM1 model=cap_cmim w=53.49e-6 l=53.49e-6 m=1 spiceprefix=X}
@@ -132,5 +129,3 @@ T {MS2} -400 532 0 0 0.2 0.2 {}
 T {four times the T0 switch} -260 532 0 0 0.2 0.2 {}
 T {MS2B} -400 556 0 0 0.2 0.2 {}
 T {in series with MS2. In power-down the node S2 rises, so MS2 sees a negative gate drive} -260 556 0 0 0.2 0.2 {}
-T {CW1} -400 580 0 0 0.2 0.2 {}
-T {top-plate bus across the array} -260 580 0 0 0.2 0.2 {}
