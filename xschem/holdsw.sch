@@ -32,12 +32,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP l=0.45u w=40u ng=8 m=1 model=s
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ONHB}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=AVDD}
 
-T {wire estimates} -200 -160 0 0 0.3 0.3 {}
-C {capa.sym} -120 -70 0 0 {name=CW1 value=15f}
-C {lab_pin.sym} -120 -40 0 0 {name=l10 lab=VSS}
-C {capa.sym} 440 130 0 0 {name=CW2 value=15f}
-C {lab_pin.sym} 440 160 0 0 {name=l12 lab=VSS}
-
 T {device notes} -400 240 0 0 0.3 0.3 {}
 T {MN} -400 280 0 0 0.2 0.2 {}
 T {minimum L, 20u for about 150 Ohm with the PMOS at mid-supply. Its resistance sets the ripple at 4 MHz, its junctions the lag at code 0} -300 280 0 0 0.2 0.2 {}
