@@ -14,6 +14,8 @@ set cVcx    20.0    ;# CVX side
 set lDegen  31      ;# RS2N, RS3N, RS2P, RS3P
 set lBias   62      ;# RB
 set lUnit   61.64   ;# R1 and each R2 unit
+set lLead   61.64   ;# RLEAD
+set cLead   17.5    ;# CLEAD side
 
 drc off
 units microns
@@ -315,6 +317,32 @@ foreach k {1 5} {
     stack $xk $ySide 2 3
 }
 tag Z metal3 [unit RMAIN 5] $ySide
+
+# ---------------------------------------------------------------- lead branch
+# RLEAD sits in its own row opposite RB, so the main row keeps its centroid.
+# CLEAD lies under RDP. Its top plate is reached from the left, level with
+# the foot of RLEAD where the plate reaches that high.
+resistors RLEAD 2 $lLead 1 14.5
+set xRl [unit RLEAD 0]
+horizontal metal3 0 $xRl $yXN
+vertical metal2 $xRl $yPad $yXN
+stack $xRl $yXN 2 3
+
+set xCl [expr {17.1 + $cLead/2.0}]
+set yCl [expr {2.0 + $cLead/2.0}]
+place CLEAD [device cap_cmim w $cLead l $cLead] $xCl $yCl
+set yFoot [pad RLEAD -1]
+set yLead [expr {max(min($yFoot, $yCl + $cLead/2.0 - 1.2), $yCl - $cLead/2.0 + 1.2)}]
+rect metal6 [expr {$xCl - $cLead/2.0 + 0.2}] [expr {$yLead - 0.82}] [expr {$xRl - 0.75}] [expr {$yLead + 0.82}]
+rect via5 [expr {$xRl-0.31}] [expr {$yLead-0.31}] [expr {$xRl+0.31}] [expr {$yLead+0.31}]
+cut 4 $xRl $yLead
+vertical metal4 $xRl $yLead $yFoot
+stack $xRl $yFoot 2 4
+
+# bottom plate to CAP at R1's foot
+set yCap [pad RMAIN -1]
+stack 0 $yCap 2 5
+horizontal metal5 0 [expr {$xCl - $cLead/2.0 - 0.3}] $yCap 0.6
 
 # ---------------------------------------------------------------- substrate tap under row D
 tap p -41.0 41.0 $yD

@@ -87,6 +87,17 @@ C {sg13g2_pr/rppd.sym} -140 -440 2 0 {name=R1 w=2e-6 l=61.64e-6 model=rppd body=
 N -140 -410 -140 -360 {lab=XN}
 N -140 -470 -140 -520 {lab=CAP}
 
+C {sg13g2_pr/rppd.sym} -300 -480 2 0 {name=RLEAD w=2e-6 l=61.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -450 0 0 {name=l120 lab=XN}
+C {lab_pin.sym} -300 -510 0 0 {name=l121 lab=LEAD}
+C {sg13g2_pr/cap_cmim.sym} -300 -600 2 0 {name=CLEAD model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -570 0 0 {name=l122 lab=LEAD}
+C {lab_pin.sym} -300 -630 0 0 {name=l123 lab=CAP}
+T {RLEAD: one unit of the R1 row. It parts CLEAD from XN above about 40 MHz,
+so the XN loop keeps its margin, and leaves the lead at 1 MHz} -780 -500 0 0 0.2 0.2 {}
+T {CLEAD: 0.46 pF. Across R1 it leads by about 2 pi f R1 CLEAD (1.7 deg at 1 MHz with slow passives
+at 85 C), which takes out the excess lag where the trim stops at code 0} -780 -620 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -240 0 0 {name=MM2NC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -240 0 0 {name=l218 lab=VCX}
 C {lab_pin.sym} 480 -240 0 1 {name=l220 lab=VSS}
