@@ -69,7 +69,7 @@ signoff: netlists $(GDS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: netlists rules
-	signoff run signoff/dccii.toml
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 rules: $(GDS)
 	@for gds in $(GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done

@@ -237,3 +237,124 @@ section 7) was read by arithmetic once more, and gave these findings.
        CLK, EN and the routed nets, which keep those transients from
        stopping, made the tone bench at tt 13 % slower (make sim, 7.0 to
        7.9 minutes on one core).
+
+The third stage (the architecture's section 8: the phase window at the hot
+crossing, the capacitor node drawn, power and wake in real use) was read by
+arithmetic once more, and gave these findings. D1 to D5 and D7 belong to the
+power and wake work, whose covers are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A target of at most 3.5 ns for tau_beta_n plus tau_alpha_n mixes the
+       delay that the XN branch owns with delay that both branches share.
+       The XN branch owns only about 0.5 and 1.8 ns at the hot crossing, and
+       halving them gives 0.44 deg, not 1.0.
+     - blocks phase_samples
+     - The targets are set on the phase at both crossings. The model bench
+       prints the buffer pole, the Z pole and the XN-owned delay, and costs
+       each lever at the corner (``lever_*`` figures).
+     - phase_samples row at slow, fast and both crossings; model bench at
+       rc_slow_hot (design note Phase lead across R1).
+   * - T2
+     - Smaller copies and more follower current (the second cut's attempt 3)
+       lost the X-loop margins, 27.3 and 9.6 deg at tt, and the XP loop
+       already stood at 49.3 deg at fast.
+     - blocks stability
+     - X-loop margin of at least 50 deg at every corner and crossing, with
+       stab and op run at all five cases after each step.
+     - stability row; stab bench at rc_slow_hot and rc_fast_cold, once
+       (design note Phase lead across R1).
+   * - T3
+     - Current into MM1N does not speed the copy, and current into the XN
+       shunt costs twice, because MM3N takes the same out of XP.
+     - serious
+     - Not used. The lead is a branch across R1, which costs no current.
+     - active_current row; op bench at slow.
+   * - T4
+     - At code 0 each off unit's Metal5 bottom plate floats, and its
+       capacitance to the substrate reaches CNODE almost one for one, about
+       8 fF a plate, which the schematic fit does not hold.
+     - moderate
+     - The units sit at the array's edge beside their switches. The drawn
+       node was extracted at code 0 first: 110.6 fF beyond the MIMs' own
+       (57.3 fF through the seven plates, 8.2 fF a plate, and 53.3 fF from
+       the top plates' edges to VSS), 69.5 fF more than the schematic with
+       its wire estimate. It was counted before the lead was frozen.
+     - captrim configuration's phase row; model bench's capacitor-node fit
+       (design note Wire estimate in the trim capacitor's schematic).
+   * - T5
+     - A DC row such as the active current cannot see a capacitance-only
+       extraction, and five configurations run one after another would take
+       CI to about 36 minutes.
+     - moderate
+     - Each drawn cell's configuration takes a row that its layout moves
+       (the phase for captrim, the hold droop for holdsw). The
+       configurations run side by side, each with its share of the cores.
+     - wall and CPU time of each configuration, printed by ``.ci/run``.
+   * - D1
+     - With AVDD up and DVDD absent, every level shifter floats half-way,
+       VCM comes up, the hold switch's PMOS turns on and AVDD draws 257 uA
+       at tt.
+     - serious
+     - Not built yet: the shifters must settle in power-down whenever DVDD
+       is low.
+     - Not built yet (a supply-order bench with DVDD absent and late).
+   * - D2
+     - The wake bench sleeps 4 us, while VCM falls to 0.13 V within 10 ms
+       of power-down at fast.
+     - moderate
+     - Not built yet: the wake row's bench wakes after a sleep as long as
+       the hold row's.
+     - Not built yet (wakeup row after 100 ms of power-down).
+   * - D3
+     - The input limit of 0.4 V peak for -46 dB of THD holds at tt alone.
+       At slow it gives -43.9 dB, with OUT 0.12 V below AVDD.
+     - moderate
+     - Not built yet: the op bench covers the buffer, and the datasheet's
+       limit holds at every corner.
+     - Not built yet (op bench with the buffer; THD at every corner).
+   * - D4
+     - OUT sits 2.51 to 2.60 V, about 0.9 V above VCM, which the datasheet
+       does not state.
+     - minor
+     - Not built yet: the datasheet gives OUT's DC level and AC coupling.
+     - Not built yet (datasheet).
+   * - D5
+     - In power-down at fast 0.80 of the 0.81 uA is DVDD, 0.48 uA of it CLK
+       toggling the clock gate.
+     - moderate
+     - Not built yet: CLK gated by EN ahead of the clock gate.
+     - Not built yet (pd bench with CLK running and stopped).
+   * - D6
+     - The extraction holds no well-to-substrate junctions (the follower
+       n-wells on XN and XP and the isolated p-well), while the XP loop kept
+       only 4.3 deg over its limit.
+     - minor
+     - The wells were estimated from the kit's isolated-well diode models
+       at the stab bench's operating point (22 fF on each X node, 51 fF
+       from A to AVDD) and added once to a copy of the stab deck. They cost
+       the XP loop 2.2 to 2.9 deg, so CCP was raised from 0.30 to 0.49 pF,
+       which keeps 54.3 deg at fast and 50.6 deg at rc_fast_cold with them.
+     - stab bench with the estimated wells at fast and rc_fast_cold, once,
+       not in CI (design note Phase lead across R1, section 5).
+   * - D7
+     - When EN falls the hold switch opens and the core turns off at once,
+       and the capture step is 3.0 to 5.2 mV.
+     - minor
+     - None now: the step lies within the hold budget.
+     - hold row; the datasheet's note is not written yet.
+   * - D8
+     - A fourth trim bit and a smaller fixed part were proposed, because
+       the three bits do not cover the RC spread at wcs and 85 C.
+     - rejected
+     - The specification fixes C as 17.2 pF with units of 0.8, 1.6 and
+       3.2 pF, so the window is closed within the section.
+     - none

@@ -8,7 +8,7 @@
 set nfXP    10      ;# MI1P, MI1PC
 set nfXN    6       ;# MI1N, MI1NC
 set nfZ     3       ;# MZ, MZC
-set ccXP    14.0    ;# CCP side
+set ccXP    18.0    ;# CCP side
 set ccXN    5.0     ;# CCN side
 set cVcx    20.0    ;# CVX side
 set lDegen  31      ;# RS2N, RS3N, RS2P, RS3P

@@ -103,12 +103,20 @@ def shunt_gc(frequency, admittance):
 
 
 # ---------------------------------------------------------------- the model's parameters
-def dccii_ports(table):
+def branch_admittance(omega, branch):
+    """Admittance of the lead branch, Cp in series with Rs."""
+    if not branch:
+        return np.zeros_like(omega, dtype=complex)
+    return 1 / (branch["rs"] + 1 / (1j * omega * branch["cp"]))
+
+
+def dccii_ports(table, branch=None):
     """Port gains, their poles, the X resistances and the Z capacitance of
     the DCCII from the sweep of its port bench.
 
     The bench loads XN with R1 and XP with R2, so the measured voltage
-    transfers are divided back by (1 + rX/R)."""
+    transfers are divided back by (1 + rX/R). The lead branch across R1 is
+    taken out of the R1 measurement, and the model carries it apart."""
     frequency, mask = band(table)
 
     def pick(name):
@@ -127,7 +135,7 @@ def dccii_ports(table):
 
     # R2 from the Z conductance at the foot of the band, where the XP loop is
     # real. The copies' output conductance at Z counts in it.
-    r1 = (pick("r1p") - rxn).real
+    r1 = (1 / (1 / (pick("r1p") - rxn) - branch_admittance(omega, branch))).real
     r2 = (1 + alpha_p[0].real) / gz[0].real - rxp[0].real
     found["r1"] = float(np.mean(r1))
     found["r2"] = float(r2)
@@ -165,20 +173,36 @@ def cnode(table):
     return {"rhold": resistance, "c": capacitance}
 
 
-def model_parameters(ports, buffer, node):
+def z_pole(ports, buffer):
+    """Time constant of the Z node, its capacitance and the buffer's input
+    against (1 + aP)/(R2 + rXP) and the copies' own conductance."""
+    g_z = (1 + ports["alpha_p"]) / (ports["r2"] + ports["rxp"]) + ports["g_z"]
+    return (ports["c_z"] + buffer["c_in"]) / g_z
+
+
+def lead_branch(table):
+    """Rs and Cp of the lead branch from its own impedance sweep."""
+    frequency, mask = band(table)
+    resistance, capacitance = series_rc(frequency, complex_column(table, "zlead")[mask])
+    if resistance < 0 or capacitance <= 0:
+        raise FitError(f"lead branch fit gives Rs {resistance:.4g} Ohm and Cp {capacitance:.4g} F")
+    return {"rs": resistance, "cp": capacitance}
+
+
+def model_parameters(ports, buffer, node, branch):
     """The model's parameters. The Z pole and the buffer's pole multiply both
     branches, so their time constants add to both beta terms, and the
     buffer's gain scales both beta values. The Z pole is set by the Z
     capacitance of the core and the buffer's input against the Z node's
-    conductance, (1 + aP)/(R2 + rXP). A time constant that comes out
+    conductance, (1 + aP)/(R2 + rXP). The lead branch comes from the
+    schematic's devices at the corner. A time constant that comes out
     negative is passed on, and the model refuses it."""
     for name, value in (("alpha_n", ports["alpha_n"]), ("alpha_p", ports["alpha_p"]),
                         ("beta_n", ports["beta_n"]), ("beta_p", ports["beta_p"]),
                         ("buffer gain", buffer["gain"])):
         if value <= 0:
             raise FitError(f"{name} is {value:.4f}: a port or the buffer has the wrong sign")
-    g_z = (1 + ports["alpha_p"]) / (ports["r2"] + ports["rxp"]) + ports["g_z"]
-    tau_z = (ports["c_z"] + buffer["c_in"]) / g_z
+    tau_z = z_pole(ports, buffer)
     return {
         "beta_n": ports["beta_n"] * buffer["gain"],
         "beta_p": ports["beta_p"] * buffer["gain"],
@@ -194,6 +218,8 @@ def model_parameters(ports, buffer, node):
         "tau_rxp": ports["tau_rxp"],
         "r1": ports["r1"],
         "r2": ports["r2"],
+        "cp": branch["cp"],
+        "rs": branch["rs"],
         "g_zy": ports["g_zy"],
         "c_zy": ports["c_zy"],
         "rhold": node["rhold"],

@@ -12,7 +12,8 @@ FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular ma
 
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = {"dccii": ("layout/dccii.tcl", "build/gds/dccii.gds")}
+DRAWN = {script.stem: (f"layout/{script.name}", f"build/gds/{script.stem}.gds")
+         for script in sorted((ROOT / "layout").glob("*.tcl"))}
 
 
 class SpiceError(RuntimeError):

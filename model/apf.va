@@ -6,7 +6,7 @@
 module apf(in, out, vss);
   inout in, out, vss;
   electrical in, out, vss;
-  electrical bn, bp, an, ap, xn, xp, cap, cnode, z;
+  electrical bn, bp, an, ap, xn, xp, lead, cap, cnode, z;
 
   // ---------------------------------------------------------------- port gains
   // The Z and buffer poles multiply both branches, so they are folded into
@@ -34,6 +34,11 @@ module apf(in, out, vss);
   parameter real tau_rxp     = 0.0   from [0:inf);
   parameter real r1          = 8e3   from (0:inf);
   parameter real r2          = 32e3  from (0:inf);
+
+  // Phase-lead branch across R1, Cp in series with Rs
+  parameter real cp          = 0.0   from [0:inf);
+  parameter real rs          = 1.0   from (0:inf);
+
   parameter real rhold       = 100.0 from (0:inf);
   parameter real c           = 19.6e-12 from (0:inf);
 
@@ -53,8 +58,10 @@ module apf(in, out, vss);
     // Z terminal, iZ = aP iXP - aN iXN + yZY vY
     I(z, vss) <+ V(ap, vss) - V(an, vss) + g_zy*V(in, vss) + c_zy*ddt(V(in, vss));
 
-    // R1, hold switch and C from XN, R2 from Z to XP
+    // R1 with its lead branch, hold switch and C from XN, R2 from Z to XP
     I(xn, cap)    <+ V(xn, cap)/r1;
+    I(xn, lead)   <+ V(xn, lead)/rs;
+    I(lead, cap)  <+ cp*ddt(V(lead, cap));
     I(cap, cnode) <+ V(cap, cnode)/rhold;
     I(cnode, vss) <+ c*ddt(V(cnode, vss));
     I(z, xp)      <+ V(z, xp)/r2;

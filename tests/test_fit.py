@@ -13,6 +13,7 @@ from measure import fit, waves
 CASES = __import__("pathlib").Path(__file__).parent / "cases" / "fit"
 ROOT = CASES.parents[2]
 FREQUENCY = np.logspace(5, 7, 21)
+BRANCH = {"rs": 3e3, "cp": 0.3e-12}
 
 
 # ---------------------------------------------------------------- known answers
@@ -50,6 +51,27 @@ def test_shunt_capacitance():
     assert capacitance == pytest.approx(56e-15, rel=1e-6)
 
 
+def test_lead_branch_of_a_table():
+    branch = fit.lead_branch(waves.read_table(CASES / "lead.txt"))
+    assert branch["rs"] == pytest.approx(2.9e3, rel=0.01)
+    assert branch["cp"] == pytest.approx(0.31e-12, rel=1e-3)
+
+
+def test_lead_branch_is_taken_out_of_r1():
+    table = waves.read_table(CASES / "ports.txt")
+    plain = fit.dccii_ports(table)
+    frequency, mask = fit.band(table)
+    rxn = fit.complex_column(table, "rxn")[mask]
+    admittance = 1 / (fit.complex_column(table, "r1p")[mask] - rxn)
+    loaded = admittance + fit.branch_admittance(2 * np.pi * frequency, BRANCH)
+    table["r1p_re"] = np.array(table["r1p_re"], dtype=float)
+    table["r1p_im"] = np.array(table["r1p_im"], dtype=float)
+    table["r1p_re"][mask] = (1 / loaded + rxn).real
+    table["r1p_im"][mask] = (1 / loaded + rxn).imag
+    assert fit.dccii_ports(table, BRANCH)["r1"] == pytest.approx(plain["r1"], rel=1e-6)
+    assert fit.dccii_ports(table)["r1"] < plain["r1"] * 0.999
+
+
 # ---------------------------------------------------------------- tables of a run
 def test_ports_of_a_run():
     ports = fit.dccii_ports(waves.read_table(CASES / "ports.txt"))
@@ -65,10 +87,10 @@ def test_wrong_sign_is_refused():
     ports = fit.dccii_ports(waves.read_table(CASES / "ports.txt"))
     buffer = fit.outbuf(waves.read_table(CASES / "outbuf.txt"))
     node = fit.cnode(waves.read_table(CASES / "cnode.txt"))
-    fit.model_parameters(ports, buffer, node)
+    fit.model_parameters(ports, buffer, node, BRANCH)
     ports["alpha_n"] = -ports["alpha_n"]
     with pytest.raises(fit.FitError):
-        fit.model_parameters(ports, buffer, node)
+        fit.model_parameters(ports, buffer, node, BRANCH)
 
 
 def test_poles_add_to_both_beta_terms():
@@ -76,8 +98,8 @@ def test_poles_add_to_both_beta_terms():
     buffer = fit.outbuf(waves.read_table(CASES / "outbuf.txt"))
     node = fit.cnode(waves.read_table(CASES / "cnode.txt"))
     slow = dict(buffer, tau=buffer["tau"] + 1e-9)
-    first = fit.model_parameters(ports, buffer, node)
-    second = fit.model_parameters(ports, slow, node)
+    first = fit.model_parameters(ports, buffer, node, BRANCH)
+    second = fit.model_parameters(ports, slow, node, BRANCH)
     for name in ("tau_beta_n", "tau_beta_p"):
         assert second[name] - first[name] == pytest.approx(1e-9, rel=1e-6)
 
@@ -122,6 +144,19 @@ def test_model_is_the_ideal_all_pass(tmp_path):
     lag, gain = model_phase(tmp_path, IDEAL)
     assert lag == pytest.approx(2 * math.degrees(math.atan(2 * math.pi * 1e6 * 8e3 * 19.9e-12)), abs=0.01)
     assert gain == pytest.approx(1.0, abs=1e-4)
+
+
+def test_model_carries_the_lead_branch(tmp_path):
+    # ideal conveyor: H = 1 - 2 R1 / (Z1 + 1/sC), Z1 = R1 || (Rs + 1/sCp)
+    parameters = dict(IDEAL, **BRANCH)
+    lag, gain = model_phase(tmp_path, parameters)
+    s = 2j * math.pi * 1e6
+    z1 = 1 / (1 / 8e3 + 1 / (BRANCH["rs"] + 1 / (s * BRANCH["cp"])))
+    h = 1 - 2 * 8e3 / (z1 + 1 / (s * 19.9e-12))
+    assert lag == pytest.approx(-math.degrees(np.angle(h)), abs=0.01)
+    assert gain == pytest.approx(abs(h), abs=1e-4)
+    plain, _ = model_phase(tmp_path, IDEAL)
+    assert plain - lag > 0.5
 
 
 def test_model_follows_the_balance_of_alpha(tmp_path):

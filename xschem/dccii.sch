@@ -164,7 +164,7 @@ N 1300 -120 1340 -120 {lab=DP}
 N 1540 -200 1540 -120 {lab=DP}
 N 1540 -120 1580 -120 {lab=DP}
 C {lab_wire.sym} 1240 -200 0 0 {name=l253 lab=DP}
-C {sg13g2_pr/cap_cmim.sym} 1100 -280 2 0 {name=CCP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -280 2 0 {name=CCP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -120 0 0 {name=MI2P l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -120 0 0 {name=l256 lab=VBN}
 C {lab_pin.sym} 920 -90 0 1 {name=l257 lab=VSS}
@@ -322,7 +322,7 @@ T {copy of MM2P} 1100 552 0 0 0.2 0.2 {}
 T {RS3P} 1000 576 0 0 0.2 0.2 {}
 T {as RS2N} 1100 576 0 0 0.2 0.2 {}
 T {CCP} 1000 600 0 0 0.2 0.2 {}
-T {300 fF Miller capacitor, which the Z path in this loop needs for 50 deg. Its current returns through MM1P} 1100 600 0 0 0.2 0.2 {}
+T {0.49 pF Miller capacitor, which the Z path in this loop needs for 50 deg at ff and -40 C with the well junctions. Its current returns through MM1P} 1100 600 0 0 0.2 0.2 {}
 T {MCLPD} 1000 624 0 0 0.2 0.2 {}
 T {as MCLN} 1100 624 0 0 0.2 0.2 {}
 T {R2A} 1000 648 0 0 0.2 0.2 {}

@@ -9,8 +9,9 @@ Herencsar, Vrba), sections 2 and 3. R1 (8 kOhm), R2 (32 kOhm, four R1 units)
 and one grounded capacitor complete it, so H(s) = (1 - sCR1)/(1 + sCR1). The
 capacitor is trimmed by a 3-bit code, found once per process corner at 27 C
 and 3.3 V. A wake-up sequencer brings the macro from power-down to a settled
-output within microseconds. The DCCII core with R1 and R2 is drawn in Magic
-and every bench simulates its extracted netlist. The datasheet, with the
+output within microseconds. The DCCII core with R1 and R2, the trim
+capacitor and the hold switch are drawn in Magic, and every bench simulates
+their extracted netlists. The datasheet, with the
 pins, operating conditions, characteristics over corners, trim, sequencing
 and the main curves, is doc/datasheet.md.
 
@@ -37,8 +38,8 @@ schematic in sg13_hv devices, the level above is hand-written SPICE
 (spice/apf.spice), and the sequencer is SystemVerilog placed and routed on the
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
 netlist, with the extracted wire capacitance of each net, every whole-macro
-bench simulates. The dccii is also drawn by
-layout/dccii.tcl. model/apf.va is a Verilog-A model of the section.
+bench simulates. The dccii, captrim and holdsw are also drawn, by
+layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
@@ -46,8 +47,8 @@ layout/dccii.tcl. model/apf.va is a Verilog-A model of the section.
 | outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch |
 | biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch  |
 | vcmref  | switched rhigh string with replica diodes, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
-| holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch   |
-| captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch |
+| holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch, layout/holdsw.tcl |
+| captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch, layout/captrim.tcl |
 | lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs             | xschem/lvshift.sch  |
 | wakeseq | clock gate, synchroniser, hold at count 8, release and READY at count 24  | rtl/wakeseq.sv, flow/wakeseq |
 
@@ -145,9 +146,9 @@ The further targets are listed below.
 | target                 | what it does                                                              |
 |------------------------|---------------------------------------------------------------------------|
 | make trim CORNER=slow  | the code nearest 90 degrees, with the phase before and after trim         |
-| make layout            | draws the core, writes build/gds/dccii.gds, runs DRC, LVS, extraction and the phase row, then the own rule script |
-| make rules             | the own rule script (LU.b and the wide-line spacing) on the drawn core    |
-| make layout-plot       | redraws doc/dccii_layout.png from the GDS                                 |
+| make layout            | draws every cell of layout/ into build/gds, runs DRC, LVS, extraction and the row of each drawn cell's configuration, then the own rule script |
+| make rules             | the own rule script (LU.b and the wide-line spacing) on every drawn cell  |
+| make layout-plot       | redraws doc/CELL_layout.png of every drawn cell from its GDS              |
 | make blocks CORNER=tt  | the block benches                                                         |
 | make match             | the device-pair and DCCII port benches with 30 mismatch samples at tt     |
 | make logic-bench       | the sequencer's Icarus bench on the RTL and on the routed gates           |
@@ -166,7 +167,8 @@ one core at tt at commit 2430354.
 The project needs the `signoff` command, which judges every row of the
 specification at its corners (`signoff help`). `.ci/run` builds everything from
 source, runs the tests and the own rule script, then `signoff run` on every
-configuration in signoff/, and prints its run time. Only a run whose last
+configuration in signoff/ side by side, each with its share of the cores, and
+prints each one's wall and CPU time and its own. Only a run whose last
 line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
 everything that failed is on the pending list, which CI prints.
 
@@ -177,6 +179,8 @@ The configurations are listed below.
 | signoff/apf.toml       | models | the locked rows of the specification, on the extracted core             |
 | signoff/dccii.toml     | analog | DRC, LVS and extraction of the drawn core, and its locked phase row     |
 | signoff/apf_phase.toml | models | the project's rows phase_samples and headroom at the trim's ends and the crossings |
+| signoff/captrim.toml   | analog | DRC, LVS and extraction of the drawn trim capacitor, and its locked phase row |
+| signoff/holdsw.toml    | analog | DRC, LVS and extraction of the drawn hold switch, and its locked hold-droop row at 85 C |
 
 ## 6 Block benches
 

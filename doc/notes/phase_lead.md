@@ -23,7 +23,8 @@ adopted devices.
 RLEAD is one unit of the R1 row. It is drawn as a row of its own at x = 14.5
 um, opposite RB, so the row R2 R2 R1 R2 R2 and its dummies are untouched and
 keep their common centroid. CLEAD lies under the XP degeneration pair, inside
-the existing outline, so the cell area stays at 14532 um2. Its bottom plate
+the outline of the core before the branch (14532 um2). The larger CCP of
+section 4 later took the core to 15089 um2. Its bottom plate
 meets CAP at the foot of R1 in Metal5, and its top plate reaches the foot of
 RLEAD through TopMetal1 and a Metal4 strap.
 
@@ -143,9 +144,46 @@ The n-wells on X cost the X loops about 2 to 3 deg and the loop from Z to XP
 about 5 deg. The p-well on A moves every loop by about 1 deg or less. With CCP at
 0.49 pF every X loop keeps 50 deg with the wells.
 
-## 6 Open
+## 6 With the capacitor node drawn
 
-The XP loop stays at 46.4 deg at rc_fast_cold and 49.4 deg at fast until CCP
-is enlarged as in section 4. The pending row of phase_samples in
-signoff/pending no longer has a failure under it, so the sign-off of
-apf_phase.toml now fails on that row until it is removed.
+The trim capacitor and the hold switch were drawn after the pairs above were
+run. Their extraction at code 0 adds 110.6 fF at CNODE beyond the MIMs' own,
+69.5 fF more than the schematic with its wire estimate (design note Wire
+estimate in the trim capacitor's schematic). At about 0.3 deg per 0.1 pF at
+rc_slow_hot this costs about 0.2 deg, which the 0.47 deg left in section 3
+covers, so the pair was frozen as it stands and CCP was raised as in
+section 4.
+
+The model bench at rc_slow_hot then fitted the adopted circuit with every
+drawn cell extracted (`signoff sim signoff/apf_phase.toml model --corner
+rc_slow_hot`, code 0). It gives 94.26 deg against 94.15 deg on the
+transistors, and a ripple of 0.457 dB against 0.409 dB. It fits CLEAD and
+RLEAD at 0.523 pF and 8.65 kOhm there, from the schematic's devices at the
+corner. The levers of the phase window, each moved alone in the model, cost
+the following.
+
+| lever                                     | value at the corner      | lag      | ripple    |
+|-------------------------------------------|--------------------------|----------|-----------|
+| lead branch taken out                     | 0.523 pF, 8.65 kOhm      | +1.74 deg | +0.50 dB |
+| buffer pole halved                        | 1.27 ns                  | -0.22 deg | -0.01 dB |
+| Z pole halved                             | 1.67 ns                  | -0.29 deg | -0.01 dB |
+| XN-owned delay halved (follower and copy) | 0.71 and 2.19 ns         | -0.52 deg | -0.16 dB |
+| 50 fF less at CNODE                       | 19.17 pF                 | -0.14 deg | 0.00 dB  |
+
+Only the lead branch is used. The buffer and Z poles would cost current or a
+smaller follower for about a quarter of a degree each, the XN-owned delay is
+held by the X-loop margins (the second cut's attempt 3), and the drawn node
+already keeps its units at the array's edge.
+
+The confirming runs of the adopted circuit, with CCP at 0.49 pF and every
+drawn cell extracted, are given below.
+
+| run                                                                | result                                   |
+|--------------------------------------------------------------------|------------------------------------------|
+| `signoff sim signoff/apf_phase.toml trim --corner rc_slow_hot`     | five samples 93.87 to 94.29 deg, code 0  |
+| `signoff sim signoff/apf_phase.toml trim --corner rc_fast_cold`    | five samples 85.78 to 86.28 deg, code 7  |
+| `signoff sim signoff/apf_phase.toml stab --corner rc_fast_cold`    | XN 60.86, XP 53.17, Z to XP 84.35 deg    |
+| `signoff sim signoff/apf.toml model --corner tt`                   | model against transistors 0.07 deg       |
+| `signoff run signoff/dccii.toml`                                   | SIGNOFF PASS, 15089 um2                  |
+
+The rows at every corner come from the sign-off run given in the README.
