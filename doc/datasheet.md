@@ -11,7 +11,9 @@ Application" (Metin, Herencsar, Vrba), sections 2 and 3. IN drives Y, XN
 drives R1 (8 kOhm) in series with the grounded capacitor C, R2 (32 kOhm)
 returns Z to XP, and a PMOS source follower buffers Z to OUT. With unity port
 gains the transfer is H(s) = (1 - sCR1)/(1 + sCR1), so the lag is
-2 atan(wR1C).
+2 atan(wR1C). A lead branch across R1 (0.46 pF in series with 8 kOhm) takes
+out the excess lag of the XN branch, about 1.7 deg at the slow end of the
+trim, and lowers the magnitude ripple with it.
 
 C is a 17.2 pF cap_cmim with binary units of 0.8, 1.6 and 3.2 pF switched at
 the bottom plate by TRIM[2:0]. A transmission gate between CAP and the
@@ -22,9 +24,11 @@ READY.
 
 Every figure in this datasheet names the run that made it and its source.
 "Extracted core" means the DCCII with R1 and R2 as drawn and extracted
-(capacitance only) with the other cells as schematics, "schematic" means every
-cell as a schematic with the kit's junction areas and estimated wire loads,
-and "model" means the Verilog-A model of section 6.
+(capacitance only) with the other cells as schematics, "extracted cells"
+means the DCCII, the trim capacitor and the hold switch drawn and extracted
+with the other cells as schematics, "schematic" means every cell as a
+schematic with the kit's junction areas and estimated wire loads, and
+"model" means the Verilog-A model of section 6.
 
 ## 2 Pins
 
@@ -145,8 +149,10 @@ The slow process holds its passives at wcs in this sweep, so its rows above
 
 model/apf.va is the transfer of the DCCII paper's section 3 written with ddt
 on internal nodes: the port relations of Eq. 1 with first-order alpha and beta
-poles (Eq. 6), X terminals of rX (1 + s tau), R1 with the hold switch's
-resistance, C at the code, and R2. The Z pole and the buffer's pole multiply
+poles (Eq. 6), X terminals of rX (1 + s tau), R1 with its lead branch, the
+hold switch's resistance, C at the code, and R2. The lead branch takes the
+values of the schematic's two devices at the corner, from a sweep of the
+devices alone, and is taken out of the R1 measurement of the core. The Z pole and the buffer's pole multiply
 both branches, so they are folded into both beta terms, and the capacitance at
 the capacitor node is part of C. Its Z row carries one entry that the paper's
 conveyor lacks, a Y-to-Z admittance from the currents that the X nodes' own
@@ -233,6 +239,11 @@ reason.
 
 ![Model and transistors at tt](plots/apf_model_agreement.png)
 
+The model's magnitude ripple from 0.1 to 4 MHz lies 0.02 dB above the
+transistors' at tt (0.304 against 0.288 dB) and 0.05 dB above at ss, 3.0 V,
+85 C, wcs (0.457 against 0.409 dB), from the model bench at each corner with
+every drawn cell extracted. Before the lead branch the gap was about 0.2 dB.
+
 ![Lag at 1 MHz against temperature and supply at the held code](plots/apf_phase_conditions.png)
 
 ![THD at OUT against input amplitude, tt](plots/apf_thd.png)
@@ -241,11 +252,37 @@ reason.
 
 ## 9 Layout
 
-The core (the DCCII with R1 and R2) is drawn by layout/dccii.tcl from the
-kit's device generators. It covers 104.4 by 139.2 um. R1 and R2 are five equal
+The core (the DCCII with R1 and R2), the trim capacitor and the hold switch
+are drawn by layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl from
+the kit's device generators. Each is clean in the kit's DRC and matches its
+schematic in LVS in its own configuration (signoff/dccii.toml,
+signoff/captrim.toml, signoff/holdsw.toml), and every bench simulates the
+three extracted (capacitance only).
+
+The core covers 108.4 by 139.2 um. R1 and R2 are five equal
 rppd units in one row (R2 R2 R1 R2 R2) with dummies, the copy pairs are placed
 A B B A, the two X stages are mirrored about one axis, and the input follower
-sits in an isolated p-well tied to its source. The core is clean in the kit's
-DRC and matches its schematic in LVS (signoff/dccii.toml).
+sits in an isolated p-well tied to its source. The lead branch's resistor is
+a row of its own opposite the bias resistor, so the R1 and R2 row keeps its
+centroid, and its capacitor lies under the XP degeneration pair.
 
 ![Drawn core](dccii_layout.png)
+
+The trim capacitor covers 228.9 by 92.93 um. Four 53.49 um squares of the
+17.2 pF part sit in a row over VSS (their Metal5 bottom plates), and the seven
+0.8 pF units sit in a row below them in the order 2 2 1 0 1 2 2, so that each
+group is centred on the row. Each unit's bottom plate is its switch node,
+routed a short way to its stacked switch pair along the VSS edge with the
+substrate tie. Every top plate is the capacitor node. At code 0 the drawn
+cell adds 110.6 fF at the node beyond the MIMs' own, 8.2 fF for each floating
+unit plate and 53.3 fF from the top plates' edges to VSS (extraction of the
+cell at tt, ngspice AC at 1 MHz).
+
+![Drawn trim capacitor](captrim_layout.png)
+
+The hold switch covers 15.2 by 7.635 um: the NMOS in four fingers and the
+PMOS in eight in its own n-well, with the capacitor node on the shared inner
+diffusions, so that the node's junctions are the smaller, and the substrate
+and n-well ties along the VSS edge.
+
+![Drawn hold switch](holdsw_layout.png)
