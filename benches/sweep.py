@@ -84,7 +84,7 @@ def frequency_records(settings, header, folder, corner, held):
     model_cpu = cpu_seconds() - start
 
     notes = [f"phase and magnitude of OUT against IN, corner {corner}, code {held} held by the trim search",
-             "source: model (Verilog-A, parameters from block benches on the extracted core at this corner)"]
+             "source: model (Verilog-A, parameters from block benches on the extracted cells at this corner)"]
     cpu_rows = []
     if corner == "tt":
         start = cpu_seconds()
@@ -92,7 +92,7 @@ def frequency_records(settings, header, folder, corner, held):
             result, error = attempt(transistor_response, settings, header, code)
             rows += sweep_rows("transistors", code, result, error)
         transistor_cpu = cpu_seconds() - start
-        notes.append("source of the transistor rows: extracted core, other cells schematic")
+        notes.append("source of the transistor rows: extracted cells (dccii, captrim, holdsw), other cells schematic")
         cpu_rows = [["transistors", f"{transistor_cpu:.2f}"], ["model", f"{model_cpu:.2f}"],
                     ["ratio", f"{transistor_cpu / model_cpu:.1f}"]]
     return rows, notes, cpu_rows
@@ -204,17 +204,17 @@ def main():
     write_csv(folder / f"conditions_{corner}.csv", ["temp_c", "vdd_v", "code", "lag_deg", "met", "error"],
               condition_records(settings, code),
               [run, f"phase at 1 MHz at the held code, corner {corner} process and passives, limit 85 to 95 deg",
-               "source: extracted core, other cells schematic"])
+               "source: extracted cells (dccii, captrim, holdsw), other cells schematic"])
 
     if corner == "tt":
         write_csv(folder / "thd_tt.csv", ["peak_v", "thd_in_db", "thd_out_db", "met", "error"],
                   thd_records(settings, header, code),
                   [run, "THD at OUT against the peak of the 1 MHz tone at IN, analog part active, limit -46 dB",
-                   "source: extracted core, other cells schematic"])
+                   "source: extracted cells (dccii, captrim, holdsw), other cells schematic"])
         write_csv(folder / "wake_tt.csv", ["time_us", "en_v", "in_v", "out_v", "ready_v"],
                   wake_records(settings, header, code),
                   [run, "whole macro with the sequencer, EN rising at 2.02 us, resampled every 5 ns",
-                   "source: extracted core, other cells schematic"])
+                   "source: extracted cells (dccii, captrim, holdsw), other cells schematic"])
 
     print(f"code = {code}")
     print(f"records = {len(list(folder.glob('*.csv')))}")

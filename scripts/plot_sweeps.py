@@ -96,7 +96,7 @@ def agreement_plot(folder, out):
         frequency, difference = lag_difference(rows, code)
         axes[1].semilogx(frequency, difference, linewidth=0.8, label=f"code {code}")
     axes[0].set_ylabel("lag (deg)")
-    axes[0].set_title("tt, transistors (extracted core) and model")
+    axes[0].set_title("tt, transistors (extracted cells) and model")
     axes[0].legend(fontsize=6)
     axes[1].set_xlabel("frequency (Hz)")
     axes[1].set_ylabel("model - transistors (deg)")
