@@ -298,7 +298,9 @@ power and wake work, whose covers are not built yet.
      - Each drawn cell's configuration takes a row that its layout moves
        (the phase for captrim, the hold droop for holdsw). The
        configurations run side by side, each with its share of the cores.
-     - wall and CPU time of each configuration, printed by ``.ci/run``.
+     - wall and CPU time of each configuration, printed by ``.ci/run``. At
+       commit cd4194b the run took 1892 s on 8 cores and 138.6 CPU-minutes,
+       with apf alone 1821 s on 5 cores, so apf's share was raised to 7.
    * - D1
      - With AVDD up and DVDD absent, every level shifter floats half-way,
        VCM comes up, the hold switch's PMOS turns on and AVDD draws 257 uA

@@ -75,52 +75,60 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run` at commit 2430354. The dccii is the
-extracted layout (capacitance only) in every bench, and the other cells are
-schematics with the kit's junction areas and estimated wire loads. The hold
-bench drives the analog part with the sequencer's timing and leaves the
-sequencer out (design note Time step collapse on CLK edges). Its figures come
-from `signoff sim signoff/apf.toml hold --at temp=85` at each corner at
-commit df371ec, where the bench took that form. A row that is
-not met stands in signoff/pending.
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit cd4194b. The
+dccii, captrim and holdsw are their extracted layouts (capacitance only) in
+every bench, and the other cells are schematics with the kit's junction areas
+and estimated wire loads. The hold bench drives the analog part with the
+sequencer's timing and leaves the sequencer out (design note Time step
+collapse on CLK edges). A row that is not met stands in signoff/pending.
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
-| phase             | 85 to 95 deg       | 88.93 deg     | 93.99 deg     | 88.66 deg     | extracted core   | yes |
-| magnitude, worst of 10 samples | at most 1.0 dB | 0.73 dB | 0.83 dB    | 0.76 dB       | extracted core   | yes |
-| thd               | below -46 dB       | -59.5 dB      | -51.3 dB      | -57.7 dB      | extracted core   | yes |
-| active_current    | at most 400 uA     | 331.7 uA      |               |               | extracted core   | yes |
-| powerdown_current | at most 1 uA       | 0.231 uA      | 0.158 uA      | 0.808 uA      | extracted core   | yes |
-| wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted core   | yes |
-| hold_droop, 85 C  | at most 50 mV      | 16.7 mV       | 18.8 mV       | 23.8 mV       | extracted core, analog part | yes |
-| function_typ      | 85 to 95 deg       | 88.92 deg     |               |               | extracted core   | yes |
-| function          | 85 to 95 deg       | 88.92 deg     | 93.95 deg     | 88.67 deg     | extracted core   | yes |
-| stability         | at least 45 deg    | 51.0 deg      | 51.2 deg      | 49.3 deg      | extracted core   | yes |
+| phase             | 85 to 95 deg       | 90.15 deg     | 92.51 deg     | 87.77 deg     | extracted cells  | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.37 dB | 0.43 dB    | 0.43 dB       | extracted cells  | yes |
+| thd               | below -46 dB       | -59.5 dB      | -51.1 dB      | -59.4 dB      | extracted cells  | yes |
+| active_current    | at most 400 uA     | 331.7 uA      |               |               | extracted cells  | yes |
+| powerdown_current | at most 1 uA       | 0.231 uA      | 0.158 uA      | 0.808 uA      | extracted cells  | yes |
+| wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted cells  | yes |
+| hold_droop, 85 C  | at most 50 mV      | 14.4 mV       | 17.0 mV       | 38.9 mV       | extracted cells, analog part | yes |
+| function_typ      | 85 to 95 deg       | 90.15 deg     |               |               | extracted cells  | yes |
+| function          | 85 to 95 deg       | 90.15 deg     | 92.47 deg     | 87.78 deg     | extracted cells  | yes |
+| stability         | at least 45 deg    | 56.8 deg      | 57.6 deg      | 55.7 deg      | extracted cells  | yes |
 | logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
-| noise, stretch    | at most 45 nV/rtHz | 126.3 nV/rtHz |               |               | extracted core   | no  |
-| offset, stretch   | sigma at most 5 mV | 12.7 mV, 30 samples |         |               | extracted core   | no  |
-| model_agreement   | at most 2 deg      | 0.25 deg      | 0.18 deg      | 0.33 deg      | model and extracted core | yes |
+| noise, stretch    | at most 45 nV/rtHz | 125.2 nV/rtHz |               |               | extracted cells  | no  |
+| offset, stretch   | sigma at most 5 mV | 12.7 mV, 30 samples |         |               | extracted cells  | no  |
+| model_agreement   | at most 2 deg      | 0.07 deg      | 0.22 deg      | 0.11 deg      | model and extracted cells | yes |
 | flow_setup        | at least 0 ns      | 5.465 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_hold         | at least 0 ns      | 0.130 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
 trim of five mismatch samples at the trim's ends (row phase_samples), and the
-least saturation margin of the core at the crossings (row headroom), both on
-the extracted core.
+least saturation margin of the core at the crossings (row headroom), from the
+same run of `.ci/run`.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 93.84 to 94.16 deg | 109 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 88.51 to 88.81 deg | 128 mV   | yes |
+| slow          | ss, 3.0 V, -40 C, wcs                   | 92.23 to 92.66 deg | 109 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 87.41 to 87.90 deg | 128 mV   | yes |
 | fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 95.51 to 95.83 deg | 134 mV   | no, phase above 95 deg |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.86 to 87.17 deg | 104 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 93.87 to 94.29 deg | 134 mV   | yes |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 85.78 to 86.28 deg | 104 mV   | yes |
 
-The drawn core (signoff/dccii.toml) is clean in the kit's DRC, matches its
-schematic in LVS, and gives 88.93, 93.99 and 88.66 deg in the phase row at
-tt, slow and fast with the other cells as schematics. It covers 14,532 um2
-(104.4 by 139.2 um) and is shown in doc/dccii_layout.png.
+The lead branch across R1 (design note Phase lead across R1) closed the
+window at rc_slow_hot, where every sample lay at 95.51 to 95.83 deg before
+it.
+
+Each drawn cell has a configuration of its own, in which it is extracted and
+the other cells are schematics. All three are clean in the kit's DRC and
+match their schematics in LVS, and their rows from the same run are given
+below.
+
+| configuration | cell area                   | row        | tt        | slow      | fast      | layout               |
+|---------------|-----------------------------|------------|-----------|-----------|-----------|----------------------|
+| dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.30 deg | 87.66 deg | doc/dccii_layout.png |
+| captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.44 deg | 87.71 deg | doc/captrim_layout.png |
+| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 14.1 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
 
 ## 4 Use
 
@@ -154,7 +162,7 @@ The further targets are listed below.
 | make logic-bench       | the sequencer's Icarus bench on the RTL and on the routed gates           |
 | make logic             | the Icarus bench, then the worst setup and hold slack of the routed sequencer at its slow and fast Liberty corners with a 5 % derate, and its routing violations |
 | make model CORNER=slow | fits the model's parameters to the block benches of the extracted core and prints them with the model's lag against the transistors' at 0.3, 1 and 3 MHz |
-| make sweep             | the records too long for CI (7.8 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
+| make sweep             | the records too long for CI (8.0 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
 
 `make sim` runs the whole macro with the sequencer at one corner (the tone
 bench through `signoff sim`), prints where the transient is as it goes, and
@@ -181,6 +189,19 @@ The configurations are listed below.
 | signoff/apf_phase.toml | models | the project's rows phase_samples and headroom at the trim's ends and the crossings |
 | signoff/captrim.toml   | analog | DRC, LVS and extraction of the drawn trim capacitor, and its locked phase row |
 | signoff/holdsw.toml    | analog | DRC, LVS and extraction of the drawn hold switch, and its locked hold-droop row at 85 C |
+
+The run of `.ci/run` at commit cd4194b took 1892 s of wall time on 8 cores
+and 138.6 CPU-minutes in all. Each configuration's time is given below. apf
+then had 5 of the 8 cores and set the wall time, so its share was raised to
+7 after that run.
+
+| configuration | cores | wall time | CPU time   |
+|---------------|-------|-----------|------------|
+| apf           | 5     | 1821 s    | 130.2 min  |
+| apf_phase     | 2     | 113 s     | 3.2 min    |
+| captrim       | 1     | 81 s      | 1.1 min    |
+| dccii         | 1     | 61 s      | 0.8 min    |
+| holdsw        | 1     | 124 s     | 1.9 min    |
 
 ## 6 Block benches
 

@@ -71,29 +71,31 @@ combine them as shown in the second table.
 | fast   | ff      | 3.6 V | 1.32 V | 85 C        | bcs                      |
 
 The IN amplitude limit comes from the THD record of section 8 (`make sweep`
-at commit df371ec, tt, extracted core), where 0.4 V peak gives -55.0 dB and
-0.5 V peak -41.0 dB.
+recorded at commit 80392b7, tt, extracted cells), where 0.4 V peak gives
+-54.8 dB and 0.5 V peak -38.5 dB. It holds at tt only; the THD row's 0.3 V
+peak is met at every corner.
 
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit 2430354). Min and max are over the three corners, and typical is the
-tt corner.
+(commit cd4194b), with the DCCII, the trim capacitor and the hold switch
+extracted. Min and max are over the three corners, and typical is the tt
+corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
 |--------------------------------------------|---------|---------|---------|----------------|----------------|
-| lag at 1 MHz after trim                    | 88.66   | 88.93   | 93.99   | 85 to 95 deg   | extracted core |
-| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.73 | 0.73 | 0.83 | 1.0 dB max  | extracted core |
-| THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.3   | -46 dB max     | extracted core |
-| active supply current (AVDD, DVDD, IREF)   |         | 331.7   |         | 400 uA max at tt | extracted core |
-| power-down current (AVDD, DVDD, IREF)      | 0.158   | 0.231   | 0.808   | 1 uA max       | extracted core |
-| wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted core |
-| hold droop over 100 ms at 85 C             | 16.7    | 16.7    | 23.8    | 50 mV max      | extracted core, analog part, hold bench at commit df371ec |
-| lag of the whole macro with the sequencer  | 88.67   | 88.92   | 93.95   | 85 to 95 deg   | extracted core |
-| least phase margin of the feedback loops   | 49.3    | 51.0    | 51.2    | 45 deg min     | extracted core |
-| model lag against the transistors at 1 MHz | 0.18    | 0.25    | 0.33    | 2 deg max      | model and extracted core |
-| input-referred noise at 1 MHz              |         | 126.2   |         | 45 nV/rtHz (stretch) | extracted core |
-| output offset, sigma of 30 samples         |         | 12.7    |         | 5 mV (stretch) | extracted core |
+| lag at 1 MHz after trim                    | 87.77   | 90.15   | 92.51   | 85 to 95 deg   | extracted cells |
+| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.37 | 0.37 | 0.43 | 1.0 dB max  | extracted cells |
+| THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.1   | -46 dB max     | extracted cells |
+| active supply current (AVDD, DVDD, IREF)   |         | 331.7   |         | 400 uA max at tt | extracted cells |
+| power-down current (AVDD, DVDD, IREF)      | 0.158   | 0.231   | 0.808   | 1 uA max       | extracted cells |
+| wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted cells |
+| hold droop over 100 ms at 85 C             | 14.4    | 14.4    | 38.9    | 50 mV max      | extracted cells, analog part |
+| lag of the whole macro with the sequencer  | 87.78   | 90.15   | 92.47   | 85 to 95 deg   | extracted cells |
+| least phase margin of the feedback loops   | 55.7    | 56.8    | 57.6    | 45 deg min     | extracted cells |
+| model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.22    | 2 deg max      | model and extracted cells |
+| input-referred noise at 1 MHz              |         | 125.2   |         | 45 nV/rtHz (stretch) | extracted cells |
+| output offset, sigma of 30 samples         |         | 12.7    |         | 5 mV (stretch) | extracted cells |
 
 The two stretch rows are not met. The noise is set by the degenerated copies
 into Z and their resistors, and the offset by the current mismatch of the
@@ -104,12 +106,20 @@ ngspice (design note Time step collapse on CLK edges).
 
 The phase of five mismatch samples at the trim's ends and at the crossings of
 passives against temperature is judged by the project's own row
-phase_samples. It is met at slow (93.84 to 94.16 deg), fast (88.51 to
-88.81 deg) and ff, 3.6 V, -40 C, bcs (86.86 to 87.17 deg), and not met at
-ss, 3.0 V, 85 C, wcs, where every sample lies between 95.51 and 95.83 deg
-(sign-off run of signoff/apf_phase.toml, commit 2430354, extracted core). The
-excess lag of the section, about 2.1 deg at tt, is systematic, and the trim
-saturates at code 0 there.
+phase_samples, and every sample is met (sign-off run of
+signoff/apf_phase.toml by `.ci/run`, commit cd4194b, extracted cells).
+
+| corner                   | five samples after trim |
+|--------------------------|-------------------------|
+| ss, 3.0 V, -40 C, wcs    | 92.23 to 92.66 deg      |
+| ff, 3.6 V, 85 C, bcs     | 87.41 to 87.90 deg      |
+| ss, 3.0 V, 85 C, wcs     | 93.87 to 94.29 deg      |
+| ff, 3.6 V, -40 C, bcs    | 85.78 to 86.28 deg      |
+
+The trim saturates at code 0 on slow passives and at code 7 on fast ones, so
+these corners take mismatch untrimmed. The lead branch across R1 takes out
+about 1.7 deg at ss, 3.0 V, 85 C, wcs and 1.1 deg at fast (model bench,
+lever of the lead branch).
 
 ## 5 Trim procedure
 
@@ -122,28 +132,29 @@ core).
 
 | corner | code | lag at code 3 | lag after trim |
 |--------|------|---------------|----------------|
-| tt     | 2    | 91.29 deg     | 88.93 deg      |
-| slow   | 0    | 101.36 deg    | 93.99 deg      |
-| fast   | 7    | 80.13 deg     | 88.66 deg      |
+| tt     | 3    | 90.15 deg     | 90.15 deg      |
+| slow   | 0    | 99.56 deg     | 92.51 deg      |
+| fast   | 7    | 79.56 deg     | 87.77 deg      |
 
-A step of the code adds 0.8 pF, about 2.4 deg at 1 MHz (trim bench at tt in the same run, 86.46 to 88.93 deg from code 1 to 2). The trim
-covers the RC product from 0.87 to 1.16 of nominal, so it saturates at code 0
-on slow passives and at code 7 on fast ones.
+A step of the code adds 0.8 pF, about 2.3 deg at 1 MHz (trim bench at tt in
+the same run, 87.89 to 90.15 deg from code 2 to 3). The trim covers the RC
+product from 0.87 to 1.16 of nominal, so it saturates at code 0 on slow
+passives and at code 7 on fast ones.
 
 The held code moves the lag with temperature and supply as below (record
-conditions of `make sweep` at commit df371ec, section 8, extracted core). The
-lag rises by about 1.7 deg from -40 to 85 C. The kit's rppd model rises by
+conditions of `make sweep` recorded at commit 80392b7, section 8, extracted
+cells). The lag rises by about 1.6 deg from -40 to 85 C. The kit's rppd model rises by
 170 ppm/K, 2.1 % over the range, which alone accounts for about 1.2 deg at
 90 deg of lag.
 
 | process | code | -40 C    | 27 C     | 85 C     | 3.0 V, 27 C | 3.6 V, 27 C |
 |---------|------|----------|----------|----------|-------------|-------------|
-| tt      | 2    | 88.14    | 88.93    | 89.80    | 88.91       | 88.93       |
-| slow    | 0    | 94.02    | 94.81    | 95.70    | 94.78       | 94.82       |
-| fast    | 7    | 87.02    | 87.80    | 88.66    | 87.79       | 87.80       |
+| tt      | 3    | 89.37    | 90.15    | 91.01    | 90.14       | 90.15       |
+| slow    | 0    | 92.53    | 93.31    | 94.18    | 93.28       | 93.32       |
+| fast    | 7    | 86.14    | 86.91    | 87.77    | 86.90       | 86.91       |
 
 The slow process holds its passives at wcs in this sweep, so its rows above
-55 C are the crossing that phase_samples misses, at 3.3 V rather than 3.0 V.
+55 C are the crossing that phase_samples judges, at 3.3 V rather than 3.0 V.
 
 ## 6 Model
 
@@ -163,31 +174,45 @@ The model bench (`make model CORNER=slow`) runs the block benches of the
 extracted core at the corner, fits the parameters by least squares over 0.1
 to 10 MHz, and compares the model's lag with the transistors' at the code
 that the trim search picks. The table gives the fitted parameters and the
-comparison (model bench of the sign-off run at commit 2430354, extracted
-core).
+comparison (model bench of the sign-off run at commit cd4194b, extracted
+cells).
 
 | parameter                       | tt        | slow      | fast      |
 |---------------------------------|-----------|-----------|-----------|
-| code                            | 2         | 0         | 7         |
-| beta_n, beta_p (with the buffer)| 0.980, 0.992 | 0.978, 0.988 | 0.981, 0.996 |
-| tau_beta_n, tau_beta_p          | 2.81, 2.29 ns | 2.68, 2.50 ns | 2.91, 2.16 ns |
-| alpha_n, alpha_p                | 0.989, 0.994 | 0.989, 0.994 | 0.989, 0.994 |
-| tau_alpha_n, tau_alpha_p        | 3.14, 1.58 ns | 2.87, 1.44 ns | 3.46, 1.74 ns |
-| rXN, rXP                        | 53.6, 57.7 Ohm | 52.7, 55.7 Ohm | 56.7, 62.1 Ohm |
-| tau of rXN, rXP                 | 180, 428 ns | 163, 418 ns | 189, 413 ns |
+| code                            | 3         | 0         | 7         |
+| beta_n, beta_p (with the buffer)| 0.983, 0.987 | 0.981, 0.982 | 0.983, 0.992 |
+| tau_beta_n, tau_beta_p          | 3.10, 2.65 ns | 2.96, 3.02 ns | 3.22, 2.33 ns |
+| alpha_n, alpha_p                | 0.988, 0.994 | 0.988, 0.994 | 0.988, 0.994 |
+| tau_alpha_n, tau_alpha_p        | 3.77, 1.94 ns | 3.44, 1.77 ns | 4.11, 2.13 ns |
+| rXN, rXP                        | 53.7, 58.3 Ohm | 52.8, 56.3 Ohm | 56.7, 62.8 Ohm |
+| tau of rXN, rXP                 | 179, 599 ns | 163, 594 ns | 188, 570 ns |
 | R1, R2                          | 8.00, 31.95 kOhm | 8.72, 34.80 kOhm | 7.28, 29.08 kOhm |
-| Y-to-Z admittance               | 0.44 uS, 132 fF | 0.35 uS, 100 fF | 0.57 uS, 171 fF |
-| hold switch                     | 180 Ohm   | 264 Ohm   | 158 Ohm   |
-| C                               | 19.04 pF  | 19.15 pF  | 20.76 pF  |
-| lag at 0.3 MHz, transistors and model | 32.26, 32.15 | 35.10, 35.02 | 32.05, 31.92 |
-| lag at 1 MHz, transistors and model   | 88.93, 88.68 | 93.99, 93.81 | 88.66, 88.33 |
-| lag at 3 MHz, transistors and model   | 148.28, 147.91 | 150.69, 150.43 | 148.93, 148.29 |
+| lead branch, CLEAD and RLEAD    | 0.477 pF, 7.76 kOhm | 0.522 pF, 8.48 kOhm | 0.431 pF, 7.04 kOhm |
+| Y-to-Z admittance               | 0.44 uS, 233 fF | 0.35 uS, 194 fF | 0.57 uS, 280 fF |
+| hold switch                     | 184 Ohm   | 265 Ohm   | 159 Ohm   |
+| C                               | 19.84 pF  | 19.16 pF  | 20.74 pF  |
+| buffer pole, Z pole             | 1.06, 1.39 ns | 0.93, 1.38 ns | 1.17, 1.40 ns |
+| XN-owned delay, follower and copy | 0.45, 1.83 ns | -0.06, 1.67 ns | 0.89, 1.98 ns |
+| ripple 0.1 to 4 MHz, transistors and model | 0.288, 0.304 dB | 0.355, 0.313 dB | 0.330, 0.461 dB |
+| lag at 0.3 MHz, transistors and model | 33.67, 33.75 | 35.24, 35.41 | 32.17, 32.16 |
+| lag at 1 MHz, transistors and model   | 90.15, 90.22 | 92.51, 92.73 | 87.77, 87.65 |
+| lag at 3 MHz, transistors and model   | 141.69, 141.30 | 141.26, 140.91 | 142.15, 141.50 |
+
+The XN-owned delay is what the XN branch adds beyond the XP branch, in its
+follower (tau_beta_n less tau_beta_p) and in its copy (tau_alpha_n less
+tau_alpha_p). The bench also moves each lever of the phase window alone in
+the model and prints what it does to the lag and the ripple (design note
+Phase lead across R1, section 6).
 
 The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.07 s of CPU
-time against 6.7 s for the transistors (record cpu_tt of `make sweep` at
-commit df371ec, ngspice start-up included), about 90 times faster. Over that
-band its lag stays between 0.54 deg below and 0.03 deg below the
-transistors' at every code (record frequency_tt, second plot of section 8).
+time against 7.18 s for the transistors (record cpu_tt of `make sweep` at
+commit 80392b7, ngspice start-up included), about 100 times faster. Up to
+4 MHz its lag stays between 0.74 deg below and 0.12 deg above the
+transistors' at every code, and its gain within 0.18 dB (record frequency_tt,
+second plot of section 8). Above 4 MHz the model leads the transistors more
+and more, by 3.6 deg and 1.2 dB at 10 MHz at code 3, while before the lead
+branch it stayed within 0.45 deg and 0.93 dB there. The cause is not found
+yet (design note Model of the lead branch above 4 MHz).
 
 ## 7 Power-down and wake-up
 
@@ -203,15 +228,15 @@ OUT is held at VSS. The timing with a 16 MHz CLK is given below.
 |-----------------------------------------|-------------------------|---------------------|
 | en_core high, bias and core on          | 2 to 3 CLK periods      | sequencer RTL       |
 | hold switch closed (count 8)            | 0.6 to 0.7 us           | sequencer RTL       |
-| OUT released, READY high (count 24)     | 1.606 to 1.607 us (1.625 us max) | pd bench at each corner, sign-off run at commit 2430354, extracted core |
-| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench at each corner, same run, extracted core |
+| OUT released, READY high (count 24)     | 1.606 to 1.607 us (1.625 us max) | pd bench at each corner, sign-off run at commit cd4194b, extracted cells |
+| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench at each corner, same run, extracted cells |
 | power-down after EN falls               | immediate, asynchronous | sequencer RTL       |
 
 The sequencer is placed and routed by the stock OpenROAD flow on the kit's
 standard cells (flow/wakeseq, 42.24 by 41.58 um), and every whole-macro
 bench simulates its routed netlist with the wire capacitance that OpenROAD
 extracts. Its timing after routing is given below
-(flow bench of the sign-off run at commit 2430354, parasitics extracted by
+(flow bench of the sign-off run at commit cd4194b, parasitics extracted by
 OpenROAD with a 5 % derate).
 
 | figure                         | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | limit |
@@ -220,18 +245,19 @@ OpenROAD with a 5 % derate).
 | worst hold slack               | 0.385 ns            | 0.130 ns            | 0 ns min |
 | detailed-routing violations    | 0                   |                     | 0     |
 
-The hold switch keeps the capacitor node within 16.7 to 23.8 mV over 100 ms
-of power-down at 85 C (hold bench), so the section needs no recharge of C on
+The hold switch keeps the capacitor node within 14.4 to 38.9 mV over 100 ms
+of power-down at 85 C (hold bench of the same run, extracted cells), so the section needs no recharge of C on
 waking. A duty-cycled receiver should raise EN at least 3 us before it uses
 OUT.
 
 ## 8 Typical characteristics
 
 The plots below are drawn by scripts/plot_sweeps.py from the records in
-doc/sweeps, which one run of `make sweep` at commit df371ec wrote (7.8 minutes
-of wall time). The frequency responses of every code come from the model at
-each corner, the agreement plot compares the model with the transistors at
-tt, and the other plots come from the transistors with the extracted core.
+doc/sweeps, which one run of `make sweep` wrote and commit 80392b7 records
+(8.0 minutes of wall time). The frequency responses of every code come from
+the model at each corner, the agreement plot compares the model with the
+transistors at tt, and the other plots come from the transistors with the
+extracted cells.
 Failed points, where a sweep has them, stay in the records with their
 reason.
 
@@ -239,10 +265,14 @@ reason.
 
 ![Model and transistors at tt](plots/apf_model_agreement.png)
 
-The model's magnitude ripple from 0.1 to 4 MHz lies 0.02 dB above the
-transistors' at tt (0.304 against 0.288 dB) and 0.05 dB above at ss, 3.0 V,
-85 C, wcs (0.457 against 0.409 dB), from the model bench at each corner with
-every drawn cell extracted. Before the lead branch the gap was about 0.2 dB.
+The model's magnitude ripple from 0.1 to 4 MHz differs from the
+transistors' by 0.02 dB at tt (0.304 against 0.288 dB), -0.04 dB at slow
+(0.313 against 0.355 dB), 0.13 dB at fast (0.461 against 0.330 dB) and
+0.05 dB at ss, 3.0 V, 85 C, wcs (0.457 against 0.409 dB), from the model
+bench with every drawn cell extracted (sign-off run at commit cd4194b, and
+`signoff sim signoff/apf_phase.toml model --corner rc_slow_hot`). Before the
+lead branch the model ran about 0.2 dB above the transistors at tt, so the
+model ranks the levers, and the ac bench judges the ripple.
 
 ![Lag at 1 MHz against temperature and supply at the held code](plots/apf_phase_conditions.png)
 
