@@ -5,8 +5,11 @@
 
 * ---------------------------------------------------------------- sources
 * Supplies ramp from zero over 1 us, as at power-up, and EN rises at 2.02 us.
-* Default trim code, because the harmonics do not depend on it.
-xbench in out en ready iref iref bench_apf
+* Default trim code, because the harmonics do not depend on it. The analog
+* part runs alone with the sequencer's timing for that EN, because the
+* sequencer is static once OUT is released and only its CLK edges held the
+* step to 0.5 ns. One CLK pulse at the start stands for the stopped clock.
+xbench in out en ready iref iref bench_apf clk_pulses=1 sequencer=0
 
 * ---------------------------------------------------------------- run
 .control
@@ -14,9 +17,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(out) v(in)
-* EN rises 20 ns after a CLK edge. The step is held to 0.5 ns all the same,
-* because a 1 ns step still collapsed on later CLK edges at slow.
-tran 1n 12u 7u 0.5n
+tran 1n 12u 7u 1n
 wrdata thd.txt v(in) v(out)
 .endc
 .end

@@ -301,6 +301,8 @@ power and wake work, whose covers are not built yet.
      - wall and CPU time of each configuration, printed by ``.ci/run``. At
        commit cd4194b the run took 1892 s on 8 cores and 138.6 CPU-minutes,
        with apf alone 1821 s on 5 cores, so apf's share was raised to 7.
+       At commit d711514 it took 1772 s and 153.8 CPU-minutes, so the THD
+       bench moved to the analog part.
    * - D1
      - With AVDD up and DVDD absent, every level shifter floats half-way,
        VCM comes up, the hold switch's PMOS turns on and AVDD draws 257 uA

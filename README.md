@@ -80,7 +80,8 @@ dccii, captrim and holdsw are their extracted layouts (capacitance only) in
 every bench, and the other cells are schematics with the kit's junction areas
 and estimated wire loads. The hold bench drives the analog part with the
 sequencer's timing and leaves the sequencer out (design note Time step
-collapse on CLK edges). A row that is not met stands in signoff/pending.
+collapse on CLK edges). The THD bench has done the same since the run
+(design note THD bench on the analog part). A row that is not met stands in signoff/pending.
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
@@ -202,6 +203,11 @@ then had 5 of the 8 cores and set the wall time, so its share was raised to
 | captrim       | 1     | 81 s      | 1.1 min    |
 | dccii         | 1     | 61 s      | 0.8 min    |
 | holdsw        | 1     | 124 s     | 1.9 min    |
+
+The next run, at commit d711514 with apf on 7 cores, took 1772 s of wall
+time and 153.8 CPU-minutes, above the 150 that CI allows, so the THD bench
+then moved to the analog part, which saves about 29 CPU-minutes at the three
+corners (design note THD bench on the analog part).
 
 ## 6 Block benches
 
