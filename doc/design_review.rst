@@ -302,7 +302,8 @@ power and wake work, whose covers are not built yet.
        commit cd4194b the run took 1892 s on 8 cores and 138.6 CPU-minutes,
        with apf alone 1821 s on 5 cores, so apf's share was raised to 7.
        At commit d711514 it took 1772 s and 153.8 CPU-minutes, so the THD
-       bench moved to the analog part.
+       bench moved to the analog part. At commit a4e0ce3 the run took
+       1389 s and 128.1 CPU-minutes.
    * - D1
      - With AVDD up and DVDD absent, every level shifter floats half-way,
        VCM comes up, the hold switch's PMOS turns on and AVDD draws 257 uA

@@ -207,7 +207,9 @@ then had 5 of the 8 cores and set the wall time, so its share was raised to
 The next run, at commit d711514 with apf on 7 cores, took 1772 s of wall
 time and 153.8 CPU-minutes, above the 150 that CI allows, so the THD bench
 then moved to the analog part, which saves about 29 CPU-minutes at the three
-corners (design note THD bench on the analog part).
+corners (design note THD bench on the analog part). The run at commit
+a4e0ce3 then took 1389 s of wall time on 8 cores and 128.1 CPU-minutes, apf
+1321 s of it on 7 cores, and every configuration ended SIGNOFF PASS.
 
 ## 6 Block benches
 
