@@ -74,7 +74,7 @@ layout: netlists rules
 rules: $(GDS)
 	@for gds in $(GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
-build/gds/%.gds: layout/%.tcl scripts/resistor_layers.py
+build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl scripts/resistor_layers.py
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1

@@ -9,89 +9,10 @@ set sideUnit  23.04     ;# CU1 to CU7
 set wFinger   3.0
 set lFinger   1.0
 
-drc off
-units microns
-snap internal
-load captrim_draw
-select top cell
-box values 0 0 0 0
+source layout/lib/draw.tcl
+open_cell captrim_draw
 
-# ---------------------------------------------------------------- painting
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-    paint $layer
-}
-
-# one cut of via1..via4, with metal pads on both sides
-proc cut {level x y} {
-    set via [lindex {- via1 via2 via3 via4} $level]
-    set below [lindex {- metal1 metal2 metal3 metal4} $level]
-    set above [lindex {- metal2 metal3 metal4 metal5} $level]
-    rect $below [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect $above [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    rect $via [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-}
-
-proc stack {x y lo hi} {
-    for {set level $lo} {$level < $hi} {incr level} {
-        cut $level $x $y
-    }
-}
-
-proc horizontal {layer x0 x1 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y-$half}] $x1 [expr {$y+$half}]
-}
-
-proc vertical {layer x y0 y1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x-$half}] $y0 [expr {$x+$half}] $y1
-}
-
-proc tag {text layer x y} {
-    box values [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    label $text c $layer
-}
-
-# ---------------------------------------------------------------- devices
-# Each generator cell is drawn once, then placed by its origin.
-set made [dict create]
-
-proc device {generator args} {
-    global made
-    set key [list $generator {*}$args]
-    if {![dict exists $made $key]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$generator scratch {*}$args doports 0
-        select cell scratch
-        dict set made $key [instance list celldef]
-        delete
-    }
-    return [dict get $made $key]
-}
-
-proc place {name def x y} {
-    getcell $def child 0 0 parent $x $y
-    identify $name
-}
-
-# MOS with its active from y0 to y0+w, strips at a pitch of l+0.38
-set mos [dict create]
-
-proc mos {name nf x y0} {
-    global mos wFinger lFinger
-    set def [device sg13_hv_nmos w $wFinger l $lFinger nf $nf topc 1 botc 0]
-    place $name $def $x [expr {$y0 + $wFinger/2.0 + 0.095}]
-    dict set mos $name [dict create x $x y0 $y0 nf $nf]
-}
-
-proc strip {name i} {
-    global mos lFinger
-    dict with mos $name {
-        return [expr {$x + ($i - $nf/2.0) * ($lFinger + 0.38)}]
-    }
-}
-
+# ---------------------------------------------------------------- straps
 proc gate {name j} {
     return [expr {([strip $name $j] + [strip $name [expr {$j+1}]]) / 2.0}]
 }
@@ -203,8 +124,8 @@ set riser [dict create]
 foreach {bit nf xa xb xGate middle grounded} $pairs {
     set a MS$bit
     set b MS${bit}B
-    mos $a $nf $xa $ySwitch
-    mos $b $nf $xb $ySwitch
+    mos $a nmos $wFinger $lFinger $nf $xa $ySwitch
+    mos $b nmos $wFinger $lFinger $nf $xb $ySwitch
 
     set even {}; set odd {}
     for {set i 0} {$i <= $nf} {incr i} {

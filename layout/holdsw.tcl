@@ -9,54 +9,10 @@ set lGate   0.45
 set nfN     4
 set nfP     8
 
-drc off
-units microns
-snap internal
-load holdsw_draw
-select top cell
-box values 0 0 0 0
+source layout/lib/draw.tcl
+open_cell holdsw_draw
 
-# ---------------------------------------------------------------- painting
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-    paint $layer
-}
-
-proc tag {text layer x y} {
-    box values [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    label $text c $layer
-}
-
-# ---------------------------------------------------------------- devices
-# MOS geometry (topc 1, botc 0): active from y0 to y0+w, strips at a pitch
-# of l+0.38, gate pads above the active. The generator puts metal2 on every
-# strip and gate pad.
-set mos [dict create]
-
-proc mos {name type w l nf x y0} {
-    global mos
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf topc 1 botc 0 doports 0
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent $x [expr {$y0 + $w/2.0 + 0.095}]
-    identify $name
-    dict set mos $name [dict create x $x y0 $y0 w $w l $l nf $nf]
-}
-
-proc strip {name i} {
-    global mos
-    dict with mos $name {
-        return [expr {$x + ($i - $nf/2.0) * ($l + 0.38)}]
-    }
-}
-
-proc top {name} {
-    global mos
-    dict with mos $name {return [expr {$y0 + $w}]}
-}
-
+# ---------------------------------------------------------------- straps
 # every second strip from the first
 proc every_other {nf first} {
     set strips {}
@@ -87,15 +43,6 @@ proc gates {name x0 x1} {
         rect metal2 [expr {$xj-0.115}] $y [expr {$xj+0.115}] [expr {$y+0.66}]
     }
     rect metal3 $x0 $y $x1 [expr {$y+0.29}]
-}
-
-# tap strip 0.6 um under a device row whose active starts at y0
-proc tap {kind x0 x1 y0} {
-    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set cont [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    rect $diff $x0 [expr {$y0-1.2}] $x1 [expr {$y0-0.6}]
-    rect $cont [expr {$x0+0.15}] [expr {$y0-1.05}] [expr {$x1-0.15}] [expr {$y0-0.75}]
-    rect metal1 [expr {$x0+0.1}] [expr {$y0-1.1}] [expr {$x1-0.1}] [expr {$y0-0.7}]
 }
 
 # ---------------------------------------------------------------- floorplan

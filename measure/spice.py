@@ -12,7 +12,7 @@ FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular ma
 
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = {script.stem: (f"layout/{script.name}", f"build/gds/{script.stem}.gds")
+DRAWN = {script.stem: (f"layout/{script.name}", "layout/lib/draw.tcl", f"build/gds/{script.stem}.gds")
          for script in sorted((ROOT / "layout").glob("*.tcl"))}
 
 
@@ -32,10 +32,12 @@ def corner():
 
 
 def check_drawn(root=ROOT, drawn=DRAWN):
-    """Every drawn cell's GDS exists and is not older than its layout script,
-    so the extraction that signoff simulates is of the layout as written."""
-    for script, gds in drawn.values():
-        check_built(script, gds, root)
+    """Every drawn cell's GDS exists and is not older than its layout script
+    and the procedures it sources, so the extraction that signoff simulates
+    is of the layout as written."""
+    for *scripts, gds in drawn.values():
+        for script in scripts:
+            check_built(script, gds, root)
 
 
 def check_built(source, product, root=ROOT):

@@ -84,6 +84,17 @@ def test_stale_or_missing_layout_fails(tmp_path):
     spice.check_drawn(tmp_path, drawn)
 
 
+def test_layout_older_than_shared_procedures_fails(tmp_path):
+    (tmp_path / "layout" / "lib").mkdir(parents=True)
+    (tmp_path / "build").mkdir()
+    for path, stamp in (("layout/cell.tcl", 1000), ("layout/lib/draw.tcl", 3000), ("build/cell.gds", 2000)):
+        (tmp_path / path).write_text("x")
+        os.utime(tmp_path / path, (stamp, stamp))
+    drawn = {"cell": ("layout/cell.tcl", "layout/lib/draw.tcl", "build/cell.gds")}
+    with pytest.raises(spice.SpiceError):
+        spice.check_drawn(tmp_path, drawn)
+
+
 def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SpiceError):

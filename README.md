@@ -39,7 +39,8 @@ schematic in sg13_hv devices, the level above is hand-written SPICE
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
 netlist, with the extracted wire capacitance of each net, every whole-macro
 bench simulates. The dccii, captrim and holdsw are also drawn, by
-layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl. model/apf.va is a Verilog-A model of the section.
+layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl, which share the
+painting and device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
