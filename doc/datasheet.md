@@ -171,7 +171,7 @@ admittance draws through the copies (design note Model lag short of the
 transistors).
 
 The model bench (`make model CORNER=slow`) runs the block benches of the
-extracted core at the corner, fits the parameters by least squares over 0.1
+extracted cells at the corner, fits the parameters by least squares over 0.1
 to 10 MHz, and compares the model's lag with the transistors' at the code
 that the trim search picks. The table gives the fitted parameters and the
 comparison (model bench of the sign-off run at commit cd4194b, extracted
