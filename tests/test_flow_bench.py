@@ -10,7 +10,7 @@ import pytest
 REPO = pathlib.Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "flow"
 
-sys.path.insert(0, str(REPO / "scripts"))
+sys.path.insert(0, str(REPO / "flow"))
 import flow_bench  # noqa: E402
 
 

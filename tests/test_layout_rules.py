@@ -11,7 +11,7 @@ import sys
 import pytest
 
 REPO = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "scripts" / "layout_rules.py"
+SCRIPT = REPO / "layout" / "layout_rules.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
 sys.path.insert(0, str(REPO / "tests" / "cases" / "layout_rules"))

@@ -10,7 +10,7 @@ import sys
 import pytest
 
 REPO = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "scripts" / "netlist_same.py"
+SCRIPT = REPO / "xschem" / "netlist_same.py"
 CASES = REPO / "tests" / "cases" / "netlist_same"
 
 sys.path.insert(0, str(SCRIPT.parent))

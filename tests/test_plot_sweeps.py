@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases" / "sweeps"
-SPEC = importlib.util.spec_from_file_location("plot_sweeps", Path(__file__).parents[1] / "scripts" / "plot_sweeps.py")
+SPEC = importlib.util.spec_from_file_location("plot_sweeps", Path(__file__).parents[1] / "doc" / "plot_sweeps.py")
 plot_sweeps = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plot_sweeps)
 

@@ -2,16 +2,14 @@
 # test_sim.py    tests of the make sim summary and progress
 # ============================================================================
 import os
-import sys
 from pathlib import Path
 
 import pytest
 
+from measure import sim
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sim"
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import sim  # noqa: E402
 
 
 def case(name, tmp_path):

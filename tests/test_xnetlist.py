@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 REPO = pathlib.Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "scripts" / "xnetlist.sh"
+SCRIPT = REPO / "xschem" / "xnetlist.sh"
 PINS = ["AVDD", "VSS", "CAP", "CNODE", "ONH", "ONHB"]
 
 

@@ -97,7 +97,7 @@ def worst(per_corner):
 # OpenROAD runs
 # ----------------------------------------------------------------------------
 def run_openroad(script, environment, log):
-    command = ["openroad", "-no_init", "-exit", "-threads", "1", str(REPO / "scripts" / script)]
+    command = ["openroad", "-no_init", "-exit", "-threads", "1", str(REPO / "flow" / script)]
     try:
         with open(log, "w", encoding="utf-8") as handle:
             result = subprocess.run(command, env={**os.environ, **environment}, cwd=REPO,
@@ -112,7 +112,7 @@ def run_openroad(script, environment, log):
 def measure(results, work):
     odb = results / "6_final.odb"
     if not odb.is_file():
-        raise ReportError(f"no routed design {odb}; run scripts/flow.sh first")
+        raise ReportError(f"no routed design {odb}; run flow/flow.sh first")
     work.mkdir(parents=True, exist_ok=True)
 
     per_corner = {}

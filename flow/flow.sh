@@ -34,7 +34,7 @@ test -s "$results/6_final.odb" || { echo "flow: no $results/6_final.odb" >&2; ex
 # ---------------------------------------------------------------- netlist
 rm -f "$netlist"
 FLOW_ODB=$results/6_final.odb FLOW_CDL=$work/wakeseq.cdl FLOW_SPEF=$work/wakeseq.spef FLOW_SPICE=$netlist \
-  openroad -no_init -exit -threads 1 scripts/flow_netlist.tcl >"$work/netlist.log" 2>&1 || {
+  openroad -no_init -exit -threads 1 flow/flow_netlist.tcl >"$work/netlist.log" 2>&1 || {
   tail -n 20 "$work/netlist.log" >&2
   echo "flow: writing $netlist failed" >&2
   exit 1

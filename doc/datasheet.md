@@ -252,7 +252,7 @@ OUT.
 
 ## 8 Typical characteristics
 
-The plots below are drawn by scripts/plot_sweeps.py from the records in
+The plots below are drawn by doc/plot_sweeps.py from the records in
 doc/sweeps, which one run of `make sweep` wrote and commit 80392b7 records
 (8.0 minutes of wall time). The frequency responses of every code come from
 the model at each corner, the agreement plot compares the model with the

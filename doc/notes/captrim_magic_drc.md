@@ -1,6 +1,6 @@
 # Magic DRC of the drawn trim capacitor
 
-The kit's KLayout deck and scripts/layout_rules.py pass build/gds/captrim.gds.
+The kit's KLayout deck and layout/layout_rules.py pass build/gds/captrim.gds.
 Magic's full DRC style was also run, on the flattened cell at the end of
 layout/captrim.tcl and on the GDS read back. On the flattened cell it first
 reported 40 error boxes of Metal3 overlap of via2 under 0.045 um (M3.c1),

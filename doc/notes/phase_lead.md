@@ -85,7 +85,7 @@ so the rise comes from the draw and not from the branch.
 
 The sign-off of the core (`signoff run signoff/dccii.toml`) passes with DRC,
 LVS, extraction, its phase row and the fault r2_bridge_missing, and
-`python3 scripts/layout_rules.py build/gds/dccii.gds` passes. The fault
+`python3 layout/layout_rules.py build/gds/dccii.gds` passes. The fault
 patches copy_finger_on_shunt and r2_bridge_missing still apply, with line
 offsets, so they were left as they are.
 
