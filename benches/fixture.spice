@@ -21,28 +21,46 @@ cirefg irefg irefs 1p
 * gives both ports one node, or puts its own 0 V ammeter between them. Only
 * the benches that report the IREF current take the ammeter, since that node
 * stopped the wake and tone transients at slow.
+*
+* AVDD and DVDD ramp up from zero between their start and end times. An end
+* of 0 holds the supply up from the start, for a stage that continues from
+* the node voltages of an earlier one.
 * EN rises at en_rise, falls at en_fall and rises again at en_again, with
-* 1 ns edges. The defaults of the last two lie beyond every run.
-* A clk_pulses or tone_stop of 0 keeps CLK or the tone running to the end.
+* 1 ns edges. The defaults of the last two lie beyond every run. With
+* active=1, EN and the sequencer's outputs start high, as after READY.
+* CLK runs from clk_start, for clk_pulses periods or to the end with 0.
+* The tone has its peak and phase (deg) at the start, and a tone_stop of 0
+* keeps it running to the end.
+* The logic inputs follow the DVDD supply, as a driver on DVDD would.
 * With sequencer=0 the analog part runs alone, and sources give EN_CORE,
 * CAP_ON and OUT_ON the sequencer's timing (core_on, cap_on and out_on, all
 * low at en_fall). READY is then held low.
 .subckt bench_apf IN OUT EN READY IREFO IREF
-+ en_rise=2.02u en_fall=1 en_again=2
++ avdd_start=0 avdd_end=1u dvdd_start=0 dvdd_end=1u
++ en_rise=2.02u en_fall=1 en_again=2 active=0
 + t0=1 t1=1 t2=0
-+ clk_pulses=0 tone_stop=0
++ clk_start=0 clk_pulses=0
++ tone_peak=0.3 tone_phase=0 tone_stop=0
 + sequencer=1 core_on=2.125u cap_on=2.625u out_on=3.625u
 
 * supplies
-vavdd  avdd  0 pwl(0 0 1u {vdd})
-vdvdd  dvdd  0 pwl(0 0 1u {dvdd})
+.if (avdd_end > 0)
+vavdd  avdd  0 pwl(0 0 {max(avdd_start, 1p)} 0 {avdd_end} {vdd})
+.else
+vavdd  avdd  0 {vdd}
+.endif
+.if (dvdd_end > 0)
+vdvdd  dvdd  0 pwl(0 0 {max(dvdd_start, 1p)} 0 {dvdd_end} {dvdd})
+.else
+vdvdd  dvdd  0 {dvdd}
+.endif
 xiref  IREFO bench_iref
 
 * tone through 100 Ohm, return at VCM
 .if (tone_stop > 0)
-bsig   sig vcm v = 0.3*sin(2*pi*1e6*time)*u(tone_stop - time)
+bsig   sig vcm v = {tone_peak}*sin(2*pi*1e6*time + {tone_phase}*pi/180)*u({tone_stop} - time)
 .else
-vsig   sig vcm sin(0 0.3 1meg)
+vsig   sig vcm sin(0 {tone_peak} 1meg 0 0 {tone_phase})
 .endif
 rsig   sig IN 100
 
@@ -50,21 +68,21 @@ rsig   sig IN 100
 * Without the wire, the clock gate's input alone loads CLK (about 7 fF), and
 * the transients stopped with 'timestep too small' on CLK edges at every
 * corner, at random edges.
-vclk   clk_drive 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n {clk_pulses})
+vclk   clk_drive 0 pulse(0 {dvdd} {clk_start} 1n 1n 30.25n 62.5n {clk_pulses})
 rclk   clk_drive clk 1k
 cclk   clk 0 50f
-ven    en_drive 0 pwl(0 0 {en_rise} 0 {en_rise + 1n} {dvdd}
+ven    en_drive 0 pwl(0 {active*dvdd} {en_rise} {active*dvdd} {en_rise + 1n} {dvdd}
 +                     {en_fall} {dvdd} {en_fall + 1n} 0
 +                     {en_again} 0 {en_again + 1n} {dvdd})
 ren    en_drive EN 1k
 cen    EN 0 50f
 
 * trim code
-vtrim0 trim0_drive 0 {t0*dvdd}
+btrim0 trim0_drive 0 v = {t0}*v(dvdd)
 rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {t1*dvdd}
+btrim1 trim1_drive 0 v = {t1}*v(dvdd)
 rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 {t2*dvdd}
+btrim2 trim2_drive 0 v = {t2}*v(dvdd)
 rtrim2 trim2_drive trim2 1k
 
 * load and macro
@@ -72,11 +90,11 @@ cout   OUT 0 2p
 .if (sequencer == 1)
 xdut   avdd dvdd 0 IN OUT vcm IREF EN clk trim0 trim1 trim2 READY apf
 .else
-vcore  core_drive 0 pwl(0 0 {core_on} 0 {core_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+vcore  core_drive 0 pwl(0 {active*dvdd} {core_on} {active*dvdd} {core_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
 rcore  core_drive en_core 1k
-vcap   cap_drive  0 pwl(0 0 {cap_on} 0 {cap_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+vcap   cap_drive  0 pwl(0 {active*dvdd} {cap_on} {active*dvdd} {cap_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
 rcap   cap_drive  cap_on 1k
-vout   out_drive  0 pwl(0 0 {out_on} 0 {out_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
+vout   out_drive  0 pwl(0 {active*dvdd} {out_on} {active*dvdd} {out_on + 1n} {dvdd} {en_fall} {dvdd} {en_fall + 1n} 0)
 rout   out_drive  out_on 1k
 rready READY 0 1meg
 xana   avdd dvdd 0 IN OUT vcm IREF en_core cap_on out_on trim0 trim1 trim2 apf_analog

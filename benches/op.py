@@ -1,54 +1,85 @@
 #!/usr/bin/env python3
 # ============================================================================
-# op.py    saturation margins of the DCCII at both ends of the swing
+# op.py    saturation margins of the DCCII and buffer over the input range
 # ============================================================================
 import sys
 
 from measure import decks, loops, margins, spice
 
-LEVELS = (1.2, 1.8)
+# Y at VCM, and at VCM minus and plus the largest input of the datasheet
+SIDES = (("low", -decks.INPUT_PEAK), ("mid", 0.0), ("high", decks.INPUT_PEAK))
 
 
-def run(settings, found, level):
+def buffer_devices(text):
+    """The buffer's current source (drain OUT, source AVDD) and its follower
+    (gate Z, source OUT), found by their nets."""
+    found = margins.devices(text, "outbuf")
+    top = [device for device in found if device[2].upper() == "OUT" and device[4].upper() == "AVDD"]
+    follower = [device for device in found if device[3].upper() == "Z" and device[4].upper() == "OUT"]
+    if len(top) != 1 or len(follower) != 1:
+        raise margins.MarginError(f"outbuf: {len(top)} current sources on OUT and {len(follower)} followers of Z")
+    return {"buffer_top": top[0], "buffer_follower": follower[0]}
+
+
+def run(settings, core, buffer, side, offset):
     header = spice.header_at(settings["header"])
     deck = decks.preamble(header, settings["netlist"])
     deck += f"""
-* bias, reference and the core with its loads
+* bias, reference, the core and the buffer with its load
 vavdd  avdd 0 {{vdd}}
 venh   enh  0 {{vdd}}
 venhb  enhb 0 0
 xiref  iref bench_iref
 xbias  avdd 0 iref enh enhb vbn vcn vbp vcp biasgen
 xvcm   avdd 0 enhb vbn vcn vcm vcmref
-vin    sig 0 {level}
+vin    sig vcm {offset}
 rsig   sig in 100
 xdut   avdd 0 in xn xp cap z vbn vbp vcp enh enhb dccii
 ccap   cap 0 19.6p
-cz     z 0 30f
+xbuf   avdd 0 z out vbn vcn vbp vcp enh enhb outbuf
+cout   out 0 2p
 
 .control
 set num_threads=1
 op
 """
-    deck += "\n".join(margins.probe_lines(found, "xdut")) + "\n"
-    deck += "".join(f'echo "m_{index} = $&m_{index}" >> FIGURES\n' for index in range(len(found)))
-    deck += 'let z_v = v(z)\necho "z_v = $&z_v" >> FIGURES\n.endc\n.end\n'
-    figures = spice.run(deck, settings["dir"], f"op_{level}")
-    values = [spice.need(figures, f"m_{index}", "op") for index in range(len(found))]
-    return values, spice.need(figures, "z_v", "op")
+    deck += "\n".join(margins.probe_lines(core, "xdut")) + "\n"
+    deck += "".join(f'echo "m_{index} = $&m_{index}" >> FIGURES\n' for index in range(len(core)))
+    names = list(buffer)
+    deck += "\n".join(line.replace("let m_", "let b_")
+                      for line in margins.probe_lines([buffer[name] for name in names], "xbuf")) + "\n"
+    deck += "".join(f'echo "b_{index} = $&b_{index}" >> FIGURES\n' for index in range(len(names)))
+    for node in ("z", "out", "in"):
+        deck += f'let {node}_v = v({node})\necho "{node}_v = $&{node}_v" >> FIGURES\n'
+    deck += 'let avdd_v = v(avdd)\necho "avdd_v = $&avdd_v" >> FIGURES\n.endc\n.end\n'
+    figures = spice.run(deck, settings["dir"], f"op_{side}")
+    core_margins = [spice.need(figures, f"m_{index}", "op") for index in range(len(core))]
+    buffer_margins = {name: spice.need(figures, f"b_{index}", "op") for index, name in enumerate(names)}
+    nodes = {node: spice.need(figures, f"{node}_v", "op") for node in ("z", "out", "in", "avdd")}
+    return core_margins, buffer_margins, nodes
 
 
 def main():
     settings = spice.corner()
-    found = margins.devices(loops.expand(settings["netlist"]), "dccii")
-    worst = None
-    for level, side in zip(LEVELS, ("low", "high")):
-        values, z_v = run(settings, found, level)
-        margin, where = margins.least(values, found)
+    text = loops.expand(settings["netlist"])
+    core = margins.devices(text, "dccii")
+    buffer = buffer_devices(text)
+    worst, worst_buffer = None, None
+    for side, offset in SIDES:
+        core_margins, buffer_margins, nodes = run(settings, core, buffer, side, offset)
+        margin, where = margins.least(core_margins, core)
+        print(f"y_{side}_v = {nodes['in']:.4f}")
         print(f"least_margin_{side}_mv = {1000 * margin:.2f}")
-        print(f"z_{side}_v = {z_v:.4f}")
-        print(f"# least at Y = {level} V: {where}")
+        print(f"# least of the core with Y at {nodes['in']:.3f} V: {where}")
+        for name, value in buffer_margins.items():
+            print(f"{name}_margin_{side}_mv = {1000 * value:.2f}")
+        print(f"z_{side}_v = {nodes['z']:.4f}")
+        print(f"out_{side}_v = {nodes['out']:.4f}")
+        print(f"out_to_avdd_{side}_mv = {1000 * (nodes['avdd'] - nodes['out']):.1f}")
         worst = margin if worst is None else min(worst, margin)
+        least = min(buffer_margins.values())
+        worst_buffer = least if worst_buffer is None else min(worst_buffer, least)
+    print(f"buffer_margin_mv = {1000 * worst_buffer:.2f}")
     print(f"least_margin_mv = {1000 * worst:.2f}")
 
 

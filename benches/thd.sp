@@ -9,7 +9,8 @@
 * part runs alone with the sequencer's timing for that EN, because the
 * sequencer is static once OUT is released and only its CLK edges held the
 * step to 0.5 ns. One CLK pulse at the start stands for the stopped clock.
-xbench in out en ready iref iref bench_apf clk_pulses=1 sequencer=0
+.param peak=0.3
+xbench in out en ready iref iref bench_apf clk_pulses=1 sequencer=0 tone_peak={peak}
 
 * ---------------------------------------------------------------- run
 .control

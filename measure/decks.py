@@ -7,6 +7,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TONE_HZ = 1e6
 TONE_PEAK = 0.3
 
+# the largest input peak that holds THD below -46 dB at every corner
+INPUT_PEAK = 0.35
+
 
 def trim_bits(code):
     return {f"t{bit}": (code >> bit) & 1 for bit in range(3)}
@@ -81,3 +84,36 @@ def macro(code, enable_ns=2020):
     ramping from zero, CLK running, EN rising at enable_ns."""
     bits = " ".join(f"{bit}={value}" for bit, value in trim_bits(code).items())
     return f"\n* whole macro, IREF without ammeter\nxbench in out en ready iref iref bench_apf en_rise={enable_ns}n {bits}\n"
+
+
+# ---------------------------------------------------------------- staged whole-macro runs
+CLOCK_PERIOD = 62.5e-9
+
+
+def fixture(ammeter=False, **params):
+    """The bench fixture around the macro, with or without a 0 V ammeter
+    (viref) in series with IREF."""
+    words = " ".join(f"{key}={value}" for key, value in params.items())
+    if ammeter:
+        return f"\n* bench fixture\nxbench in out en ready irefo iref bench_apf {words}\nviref irefo iref 0\n"
+    return f"\n* bench fixture\nxbench in out en ready iref iref bench_apf {words}\n"
+
+
+def continued(time, **params):
+    """Fixture parameters of a stage that takes over at 'time' of the
+    earlier stage's frame: supplies up, CLK on its grid, the tone in phase."""
+    return dict(avdd_end=0, dvdd_end=0, clk_start=f"{(-time) % CLOCK_PERIOD:.6g}",
+                tone_phase=f"{(360 * time * TONE_HZ) % 360:.6g}", **params)
+
+
+def transient(stop, limit, saves, table=None, state=None, step="2n"):
+    """A control block with one transient from 0 to stop under the step limit,
+    the saved vectors written to table and the final node voltages to state."""
+    lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             "save " + " ".join(saves), f"tran {step} {stop:.9g} 0 {limit}"]
+    if table:
+        lines.append(f"wrdata {table} " + " ".join(saves))
+    if state:
+        lines.append(f"wrnodev {state}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

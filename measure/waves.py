@@ -37,3 +37,20 @@ def column(table, name):
         return table[name.lower()]
     except KeyError:
         raise WaveError(f"no column {name}; have {', '.join(table)}") from None
+
+
+def mean(t, x, start, stop):
+    """Time average of a sampled waveform from start to stop, trapezoid rule
+    over the samples with the ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or t.size < 2:
+        raise WaveError("time and signal differ in length or are empty")
+    if np.any(np.diff(t) < 0):
+        raise WaveError("time is not monotonic")
+    if not t[0] <= start < stop <= t[-1]:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(grid, t, x)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
