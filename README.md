@@ -136,16 +136,15 @@ below.
 
 The EDA tools (ngspice, xschem, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME, OpenVAF, Icarus Verilog) and the kit
-under PDK_ROOT come with the machine. The Python packages are
-installed and the main job is run by the commands below.
+under PDK_ROOT come with the machine. Every make target that runs Python
+first installs the packages of requirements.txt, so a fresh clone needs two
+commands. The first runs the main job.
 
 ```
-python3 -m pip install -r requirements.txt
 make sim CORNER=typ
 ```
 
-The measurement, trim, loop and layout-rule code is tested by the next
-command.
+The second tests the measurement, trim, loop and layout-rule code.
 
 ```
 make test
@@ -167,10 +166,14 @@ The further targets are listed below.
 | make sweep             | the records too long for CI (8.0 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
 
 `make sim` runs the whole macro with the sequencer at one corner (the tone
-bench through `signoff sim`), prints where the transient is as it goes, and
+bench through `signoff sim`), prints each stage of the run as it starts, and
 ends with the trim code, the lag, the OUT/IN ratio, the READY time and the
-path of a plot of IN, OUT and READY beside the run. It took 7.9 minutes on
-one core at tt at commit 2430354.
+path of a plot of IN, OUT and READY beside the run. The supplies come up on
+a long step with EN low, the sequencer counts from EN to READY on a 0.5 ns
+step, and the tone then runs on the analog part with the sequencer's
+outputs held (design note Whole-macro benches in stages). It took 1.4
+minutes on one core at tt at commit 07868c7, where it took 7.9 minutes as
+one transient at commit 2430354.
 
 ## 5 Sign-off
 
