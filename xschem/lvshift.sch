@@ -164,7 +164,7 @@ C {lab_pin.sym} 1460 70 0 0 {name=l44 lab=VSS}
 
 T {device notes} -400 500 0 0 0.3 0.3 {}
 T {MI1} -400 540 0 0 0.2 0.2 {}
-T {minimum L, twice the NMOS width to balance the edges of INB} -300 540 0 0 0.2 0.2 {}
+T {minimum L, balanced with the NMOS} -300 540 0 0 0.2 0.2 {}
 T {MI2} -400 564 0 0 0.2 0.2 {}
 T {minimum L} -300 564 0 0 0.2 0.2 {}
 T {MP1} -400 588 0 0 0.2 0.2 {}
@@ -180,7 +180,7 @@ T {beats MP2 while X and XB rise together with AVDD, off in the active state} -3
 T {MB1} -400 708 0 0 0.2 0.2 {}
 T {turns the XB boost on when X falls} -300 708 0 0 0.2 0.2 {}
 T {MB2} -400 732 0 0 0.2 0.2 {}
-T {ends the XB boost once XBDLY is high, 2u brings XB up in about 0.2 ns} -300 732 0 0 0.2 0.2 {}
+T {ends the XB boost once XBDLY is high, 2u with MB1 sets XB's edge on IN falling} -300 732 0 0 0.2 0.2 {}
 T {MP3} 500 540 0 0 0.2 0.2 {}
 T {narrow, so OUT rises with OUTB falling} 600 540 0 0 0.2 0.2 {}
 T {MN3} 500 564 0 0 0.2 0.2 {}
