@@ -2,8 +2,9 @@
 .options method=gear reltol=1e-4 vntol=1e-5
 
 * ---------------------------------------------------------------- load
-* Every copy drives the gates of the hold switch, the heaviest load on both
-* outputs of one shifter. Their channels sit at half of AVDD, as CAP does.
+* Every copy drives the gates of the hold switch, the one load whose two
+* gates must switch together. Their channels sit at half of AVDD, as CAP
+* does. The largest trim switch loads OUT more, and is left out.
 .subckt bench_load AVDD VSS OUT OUTB
 evcm   vcm  VSS AVDD VSS 0.5
 xloadn vcm  OUT  vcm VSS  sg13_hv_nmos w=20u l=0.45u ng=4
