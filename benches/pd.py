@@ -76,10 +76,10 @@ def main():
         currents = drawn_ua(tables, window)
         total[window_name] = sum(currents.values())
         for supply, value in currents.items():
-            print(f"i{supply}_{window_name}_ua = {value:.5f}")
-        print(f"ipd_{window_name}_ua = {total[window_name]:.5f}")
-    print(f"clock_share_ua = {total['warm'] - total['stopped']:.5f}")
-    print(f"ipd_ua = {max(total['cold'], total['warm']):.5f}")
+            print(f"i{supply}_{window_name}_ua = {value:.6g}")
+        print(f"ipd_{window_name}_ua = {total[window_name]:.6g}")
+    print(f"clock_share_ua = {total['warm'] - total['stopped']:.6g}")
+    print(f"ipd_ua = {max(total['cold'], total['warm']):.6g}")
 
 
 if __name__ == "__main__":

@@ -64,8 +64,8 @@ def main(argv=None):
     prefix = decks.preamble(spice.header_at(settings["header"]), settings["netlist"])
 
     table = power_up(prefix, folder, args.order, ABSENT_WINDOW[1] if args.absent_only else POWERED)
-    print(f"iavdd_ua = {drawn_ua(table, 'i(v.xbench.vavdd)', ABSENT_WINDOW):.5f}")
-    print(f"idvdd_ua = {drawn_ua(table, 'i(v.xbench.vdvdd)', ABSENT_WINDOW):.5f}")
+    print(f"iavdd_ua = {drawn_ua(table, 'i(v.xbench.vavdd)', ABSENT_WINDOW):.6g}")
+    print(f"idvdd_ua = {drawn_ua(table, 'i(v.xbench.vdvdd)', ABSENT_WINDOW):.6g}")
     if args.absent_only:
         return
 
