@@ -59,8 +59,11 @@ module wakeseq_tb;
   // --------------------------------------------------------------------------
   // EN and CLK rising in the same time step are generated on purpose. Their
   // zero-delay order is arbitrary, so the model then accepts either count.
+  // EN rising while CLK is high passes the rest of that CLK pulse through
+  // the clock gate, and the first synchroniser flop may or may not take it
+  // as its reset lets go, so the model accepts either count then as well.
   int      model_edges   = 0;
-  bit      model_tie     = 1'b0;
+  bit      model_either  = 1'b0;
   realtime en_rise_time  = -1.0;
   realtime en_fall_time  = -1.0;
   realtime clk_rise_time = -1.0;
@@ -69,19 +72,19 @@ module wakeseq_tb;
     clk_rise_time = $realtime;
     if (en === 1'b1) begin
       if (en_rise_time == $realtime)
-        model_tie = 1'b1;
+        model_either = 1'b1;
       else if (model_edges < EDGE_CAP)
         model_edges = model_edges + 1;
     end
   end
 
   always @(en) begin
-    model_edges = 0;
-    model_tie   = 1'b0;
+    model_edges  = 0;
+    model_either = 1'b0;
     if (en === 1'b1) begin
       en_rise_time = $realtime;
-      if (clk_rise_time == $realtime)
-        model_tie = 1'b1;
+      if (clk_rise_time == $realtime || clk === 1'b1)
+        model_either = 1'b1;
     end else begin
       en_fall_time = $realtime;
     end
@@ -100,6 +103,7 @@ module wakeseq_tb;
   int failures        = 0;
   int checks          = 0;
   int powerdown_edges = 0;
+  int ready_edges     = 0;
   int ready_rises     = 0;
   int cap_on_rises    = 0;
   bit seen_low        = 1'b0;
@@ -117,7 +121,7 @@ module wakeseq_tb;
 
     got         = {en_core, cap_on, out_on, ready};
     want        = expected(model_edges);
-    alternative = model_tie ? expected(model_edges + 1) : want;
+    alternative = model_either ? expected(model_edges + 1) : want;
     if (!seen_low)
       return;
     checks = checks + 1;
@@ -147,11 +151,19 @@ module wakeseq_tb;
     end
   end
 
-  // Gated clock edges in power-down
-  always @(posedge dut.gated_clk)
+  // Gated clock in power-down and after READY
+  // The gate's AND is the first gate that CLK meets, so its output must not
+  // move at all while EN is low, other than falling with EN.
+  always @(dut.gated_clk)
     if (en === 1'b0 && $realtime != en_fall_time) begin
       powerdown_edges = powerdown_edges + 1;
-      fail("gated clock edge while EN is low");
+      fail("gated clock moves while EN is low");
+    end
+
+  always @(posedge dut.gated_clk)
+    if (ready === 1'b1) begin
+      ready_edges = ready_edges + 1;
+      fail("gated clock edge while READY is high");
     end
 
   always @(posedge ready)
@@ -331,6 +343,7 @@ module wakeseq_tb;
     $display("checks = %0d", checks);
     $display("ready_rises = %0d", ready_rises);
     $display("powerdown_edges = %0d", powerdown_edges);
+    $display("ready_edges = %0d", ready_edges);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -40,12 +40,20 @@ export MAKE_TRACKS   = $(DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
 # ---------------------------------------------------------------- clock tree
-# Liberty's fanout limit of 8 binds the tree as well as the data nets.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The gate's AND drives the eight flip-flops and its own latch directly,
+# because 16 MHz needs no tree and a tree's buffers leak in power-down. CTS
+# is given the CLK net alone, whose only sink is the AND, so it inserts
+# nothing. The nine loads are one over the Liberty default fanout of 8,
+# which the final report lists, while transition and load stay well within
+# the kit's limits.
+export CTS_ARGS = -clk_nets clk -repair_clock_nets
 
 # ---------------------------------------------------------------- repair
-export HOLD_SLACK_MARGIN = 0.1
+# No port buffers and no hold margin, because every added cell leaks in
+# power-down. Hold is still repaired to 0 ns, which no path needs without a
+# clock tree.
+export DONT_BUFFER_PORTS = 1
+export HOLD_SLACK_MARGIN = 0
 
 # ---------------------------------------------------------------- fill
 # Decap cells break rule M1.b, so fill cells alone are used. They are placed
