@@ -270,6 +270,19 @@ corner moved to 85 C (`--at temp=85`).
 | slow      | -75.8 dB  | -75.3 dB  | 2.72 mS            | 17.1 fF           | 69.5 uA | 47.7 deg    |
 | fast      | -77.2 dB  | -77.2 dB  | 2.18 mS            | 17.6 fF           | 66.6 uA | 49.3 deg    |
 
+The sequencer's power-down bench (wakeseq_pd, routed netlist) runs the
+sequencer alone on DVDD with CLK and EN as in the bench fixture. It gives the
+mean DVDD current with EN low, CLK held low and CLK running, and with READY
+high, and the READY time for EN rising 20 ns into a high phase of CLK. The
+cell bench (wakeseq_cells) gives the power-down current of every cell
+(design note Leakage of the sequencer in power-down).
+
+| corner | CLK held low | CLK running | difference | READY high | READY    |
+|--------|--------------|-------------|------------|------------|----------|
+| tt     | 4.71 nA      | 4.70 nA     | -0.01 nA   | 5.45 nA    | 1.544 us |
+| slow   | 0.32 nA      | 0.34 nA     | 0.02 nA    | 0.58 nA    | 1.544 us |
+| fast   | 241.0 nA     | 241.7 nA    | 0.68 nA    | 285.2 nA   | 1.544 us |
+
 ## 7 Design notes
 
 Each design failure found on the way is kept in doc/notes/ with its cause and
