@@ -41,7 +41,7 @@ cirefg irefg irefs 1p
 + t0=1 t1=1 t2=0
 + clk_start=0 clk_pulses=0
 + tone_peak=0.3 tone_phase=0 tone_stop=0
-+ sequencer=1 core_on=2.125u cap_on=2.625u out_on=3.625u
++ sequencer=1 core_on=2.0625u cap_on=2.5625u out_on=3.5625u
 
 * supplies
 .if (avdd_end > 0)
