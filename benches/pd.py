@@ -13,7 +13,10 @@ ACTIVE_FROM = 4e-6
 ACTIVE_TO = 7e-6
 CLOCK_STOP = 12e-6
 STOP = 16e-6
-STEP_ASLEEP = "0.5n"
+# Asleep, no node of the sequencer toggles, so the step may be longer. At tt
+# a 0.5 ns step gave 5.93 nA in power-down and a clock share of 0.51 nA,
+# against 5.65 and 0.08 nA at 5 ns, in 5.2 against 3.2 minutes.
+STEP_ASLEEP = "5n"
 STEP_AWAKE = "0.5n"
 
 # windows of whole clock periods, in the time of the whole run

@@ -26,9 +26,11 @@ def ramps(order):
 
 
 def power_up(prefix, folder, order, stop):
-    """The whole macro with EN low and CLK stopped while the supplies come up,
-    on a long step because nothing switches."""
-    deck = prefix + decks.fixture(en_rise="1", clk_pulses=1, clk_start="1", **ramps(order))
+    """The whole macro with EN low, CLK and the tone stopped while the
+    supplies come up, as in a sleep, on a long step because nothing switches.
+    With the tone running, the 10 ns step stopped on 'timestep too small' as
+    DVDD came up at tt."""
+    deck = prefix + decks.fixture(en_rise="1", clk_pulses=1, clk_start="1", tone_peak=0, **ramps(order))
     deck += decks.transient(stop, "10n", ["v(en)"] + SUPPLIES, table="supplies.txt", state="supplies.ic")
     stages.run(deck, folder, "supplies", waves_only=True)
     return waves.read_table(folder / "supplies.txt")

@@ -28,6 +28,18 @@ proc plain_name {name taken_name} {
 foreach port $ports {
   set net_taken([string tolower $port]) 1
 }
+# The CDL names each subcircuit pin by its net, so two ports on one net
+# would leave the second pin unconnected in the subcircuit.
+foreach port $ports {
+  set bterm [$block findBTerm $port]
+  if {$bterm eq "NULL" || $bterm eq ""} {
+    error "flow_netlist: no pin $port in the routed block"
+  }
+  set net_name [[$bterm getNet] getName]
+  if {$net_name ne $port} {
+    error "flow_netlist: pin $port sits on net $net_name; each pin needs a net of its own"
+  }
+}
 foreach net [$block getNets] {
   set name [$net getName]
   if {[lsearch -exact $ports $name] < 0} {
