@@ -241,7 +241,8 @@ section 7) was read by arithmetic once more, and gave these findings.
 The third stage (the architecture's section 8: the phase window at the hot
 crossing, the capacitor node drawn, power and wake in real use) was read by
 arithmetic once more, and gave these findings. D1 to D5 and D7 belong to the
-power and wake work, whose covers are not built yet.
+power and wake work, and their runs are named in the table (the sign-off run
+is that of ``.ci/run`` at commit bbb08c4).
 
 .. list-table::
    :header-rows: 1
@@ -309,35 +310,51 @@ power and wake work, whose covers are not built yet.
        VCM comes up, the hold switch's PMOS turns on and AVDD draws 257 uA
        at tt.
      - serious
-     - Not built yet: the shifters must settle in power-down whenever DVDD
-       is low.
-     - Not built yet (a supply-order bench with DVDD absent and late).
+     - MK, an NMOS from X to VSS gated by XB, settles each shifter in
+       power-down while AVDD rises with DVDD absent (design note Supply
+       order of the level shifter). DVDD taken away while EN is high still
+       leaves the macro biased, which stays on the pending list as
+       dvdd_collapse_active.
+     - rows supply_order_dvdd_absent and supply_order_wakeup at tt, slow and
+       fast (supply-order bench, DVDD absent then late); the same bench with
+       DVDD first, run once at tt; block bench lvshift at the three corners.
    * - D2
      - The wake bench sleeps 4 us, while VCM falls to 0.13 V within 10 ms
        of power-down at fast.
      - moderate
-     - Not built yet: the wake row's bench wakes after a sleep as long as
-       the hold row's.
-     - Not built yet (wakeup row after 100 ms of power-down).
+     - The wake bench sleeps 100 ms on the analog part with CLK and the tone
+       stopped, then wakes the whole macro from the node voltages that the
+       sleep leaves (design note Whole-macro benches in stages).
+     - wakeup row at tt, slow and fast, with the sleep's node voltages
+       printed.
    * - D3
      - The input limit of 0.4 V peak for -46 dB of THD holds at tt alone.
        At slow it gives -43.9 dB, with OUT 0.12 V below AVDD.
      - moderate
-     - Not built yet: the op bench covers the buffer, and the datasheet's
-       limit holds at every corner.
-     - Not built yet (op bench with the buffer; THD at every corner).
+     - The datasheet's limit is 0.35 V peak, where slow gives -50.1 dB. The
+       op bench covers the buffer's two devices with Y at VCM and at VCM
+       plus and minus 0.35 V.
+     - op bench at the five corners of signoff/apf_phase.toml; thd bench at
+       0.35 V peak at tt, slow and fast and at 0.375 and 0.4 V at slow, run
+       once each at commit b64edcf.
    * - D4
      - OUT sits 2.51 to 2.60 V, about 0.9 V above VCM, which the datasheet
        does not state.
      - minor
-     - Not built yet: the datasheet gives OUT's DC level and AC coupling.
-     - Not built yet (datasheet).
+     - The datasheet gives OUT's DC level at each corner and asks for AC
+       coupling into a following stage.
+     - op bench (out_mid_v) at every corner; datasheet, section 4.
    * - D5
      - In power-down at fast 0.80 of the 0.81 uA is DVDD, 0.48 uA of it CLK
        toggling the clock gate.
      - moderate
-     - Not built yet: CLK gated by EN ahead of the clock gate.
-     - Not built yet (pd bench with CLK running and stopped).
+     - EN enters the clock gate's AND beside CLK, so no node of the
+       sequencer toggles in power-down, and a latch closes the gate once
+       READY is high. Where the leakage sits is found by cell (design note
+       Leakage of the sequencer in power-down).
+     - rows powerdown_current, pd_clock_share and pd_fast (pd bench with CLK
+       running and stopped at tt, slow and fast); block benches wakeseq_pd
+       and wakeseq_cells; logic_bench row and the counter_reset_one fault.
    * - D6
      - The extraction holds no well-to-substrate junctions (the follower
        n-wells on XN and XP and the isolated p-well), while the XP loop kept
@@ -355,7 +372,8 @@ power and wake work, whose covers are not built yet.
        and the capture step is 3.0 to 5.2 mV.
      - minor
      - None now: the step lies within the hold budget.
-     - hold row; the datasheet's note is not written yet.
+     - hold row; the datasheet's section 7 gives the step within the hold
+       budget.
    * - D8
      - A fourth trim bit and a smaller fixed part were proposed, because
        the three bits do not cover the RC spread at wcs and 85 C.

@@ -50,8 +50,8 @@ painting and device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog
 | vcmref  | switched rhigh string with replica diodes, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch, layout/holdsw.tcl |
 | captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch, layout/captrim.tcl |
-| lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs             | xschem/lvshift.sch  |
-| wakeseq | clock gate, synchroniser, hold at count 8, release and READY at count 24  | rtl/wakeseq.sv, flow/wakeseq |
+| lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs, in power-down whenever DVDD is absent | xschem/lvshift.sch  |
+| wakeseq | clock gate on CLK, EN and a latch that closes at READY, synchroniser, hold at count 8, release and READY at count 24 | rtl/wakeseq.sv, flow/wakeseq |
 
 ## 2 Pins
 
@@ -61,13 +61,13 @@ The pins of the macro are listed in the following table. The subcircuit
 | pin       | direction | domain         | function                                                   |
 |-----------|-----------|----------------|------------------------------------------------------------|
 | AVDD      | supply    | 3.0 to 3.6 V   | analog supply                                              |
-| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs                         |
+| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs; either supply may come up first |
 | VSS       | ground    |                | common ground and substrate                                |
 | IN        | input     | AVDD           | Y input, DC coupled, common mode equal to VCM              |
-| OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release |
+| OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, AC coupled into a following stage |
 | VCM       | output    | AVDD           | AVDD/2 reference for the driving stage                     |
 | IREF      | input     | AVDD           | 10 uA bias current into the macro                          |
-| EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous                       |
+| EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed |
 | CLK       | input     | DVDD           | 16 MHz sequencer clock, may keep running while EN is 0     |
 | TRIM[2:0] | input     | DVDD           | capacitor trim code, static, default 3'b011                |
 | READY     | output    | DVDD           | 1 once OUT is released                                     |
@@ -76,33 +76,40 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run` at commit cd4194b. The
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit bbb08c4. The
 dccii, captrim and holdsw are their extracted layouts (capacitance only) in
 every bench, and the other cells are schematics with the kit's junction areas
-and estimated wire loads. The hold bench drives the analog part with the
-sequencer's timing and leaves the sequencer out (design note Time step
-collapse on CLK edges). The THD bench has done the same since the run
-(design note THD bench on the analog part). A row that is not met stands in signoff/pending.
+and estimated wire loads. The hold and THD benches drive the analog part
+with the sequencer's timing and leave the sequencer out (design notes Time
+step collapse on CLK edges and THD bench on the analog part), and the wake,
+tone, pd and supply-order benches run in stages, the whole macro where the
+sequencer acts (design note Whole-macro benches in stages). A row that is
+not met stands in signoff/pending. The last four rows are the project's
+own, on power and wake in real use (signoff/apf.toml).
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
 | phase             | 85 to 95 deg       | 90.15 deg     | 92.51 deg     | 87.77 deg     | extracted cells  | yes |
-| magnitude, worst of 10 samples | at most 1.0 dB | 0.37 dB | 0.43 dB    | 0.43 dB       | extracted cells  | yes |
-| thd               | below -46 dB       | -59.5 dB      | -51.1 dB      | -59.4 dB      | extracted cells  | yes |
-| active_current    | at most 400 uA     | 331.7 uA      |               |               | extracted cells  | yes |
-| powerdown_current | at most 1 uA       | 0.231 uA      | 0.158 uA      | 0.808 uA      | extracted cells  | yes |
-| wakeup            | at most 3 us       | 2.75 us       | 2.74 us       | 2.74 us       | extracted cells  | yes |
-| hold_droop, 85 C  | at most 50 mV      | 14.4 mV       | 17.0 mV       | 38.9 mV       | extracted cells, analog part | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.35 dB | 0.40 dB    | 0.40 dB       | extracted cells  | yes |
+| thd               | below -46 dB       | -59.5 dB      | -51.0 dB      | -59.4 dB      | extracted cells, analog part | yes |
+| active_current    | at most 400 uA     | 327.8 uA      |               |               | extracted cells  | yes |
+| powerdown_current | at most 1 uA       | 0.0056 uA     | 0.0010 uA     | 0.259 uA      | extracted cells  | yes |
+| wakeup, after 100 ms of power-down | at most 3 us | 2.663 us | 2.664 us   | 2.663 us      | extracted cells  | yes |
+| hold_droop, 85 C  | at most 50 mV      | 14.1 mV       | 16.6 mV       | 39.2 mV       | extracted cells, analog part | yes |
 | function_typ      | 85 to 95 deg       | 90.15 deg     |               |               | extracted cells  | yes |
 | function          | 85 to 95 deg       | 90.15 deg     | 92.47 deg     | 87.78 deg     | extracted cells  | yes |
 | stability         | at least 45 deg    | 56.8 deg      | 57.6 deg      | 55.7 deg      | extracted cells  | yes |
 | logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
 | noise, stretch    | at most 45 nV/rtHz | 125.2 nV/rtHz |               |               | extracted cells  | no  |
-| offset, stretch   | sigma at most 5 mV | 12.7 mV, 30 samples |         |               | extracted cells  | no  |
+| offset, stretch   | sigma at most 5 mV | 10.1 mV, 30 samples |         |               | extracted cells  | no  |
 | model_agreement   | at most 2 deg      | 0.07 deg      | 0.22 deg      | 0.11 deg      | model and extracted cells | yes |
-| flow_setup        | at least 0 ns      | 5.465 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
-| flow_hold         | at least 0 ns      | 0.130 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
+| flow_setup        | at least 0 ns      | 6.043 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
+| flow_hold         | at least 0 ns      | 0.087 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
+| supply_order_dvdd_absent | at most 1 uA | 0.0005 uA   | 0.0003 uA     | 0.0050 uA     | extracted cells  | yes |
+| supply_order_wakeup | at most 3 us     | 1.543 us      | 1.543 us      | 1.543 us      | extracted cells  | yes |
+| pd_clock_share    | -0.02 to 0.02 uA   | 0.0001 uA     | 0.0003 uA     | 0.0008 uA     | extracted cells  | yes |
+| pd_fast           | at most 0.4 uA     |               |               | 0.259 uA      | extracted cells  | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
 trim of five mismatch samples at the trim's ends (row phase_samples), and the
@@ -111,11 +118,11 @@ same run of `.ci/run`.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 92.23 to 92.66 deg | 109 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 87.41 to 87.90 deg | 128 mV   | yes |
+| slow          | ss, 3.0 V, -40 C, wcs                   | 92.43 to 92.65 deg | 109 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 87.65 to 87.92 deg | 127 mV   | yes |
 | fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 93.87 to 94.29 deg | 134 mV   | yes |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 85.78 to 86.28 deg | 104 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 94.07 to 94.28 deg | 88 mV    | yes |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.02 to 86.31 deg | 104 mV   | yes |
 
 The lead branch across R1 (design note Phase lead across R1) closed the
 window at rc_slow_hot, where every sample lay at 95.51 to 95.83 deg before
@@ -130,7 +137,7 @@ below.
 |---------------|-----------------------------|------------|-----------|-----------|-----------|----------------------|
 | dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.30 deg | 87.66 deg | doc/dccii_layout.png |
 | captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.44 deg | 87.71 deg | doc/captrim_layout.png |
-| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 14.1 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
+| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 13.7 mV | 16.5 mV | 40.7 mV | doc/holdsw_layout.png |
 
 ## 4 Use
 
@@ -246,11 +253,14 @@ and resistances of the core with its real neighbours.
 The same bench with 30 mismatch samples, and the device-pair bench, are in
 doc/matching.md with the magnitude budget.
 
-The operating-point bench (op, slow, Y at 1.2 V and 1.8 V, extracted core)
-gives the least margin of VDS over VDSAT of every MOS device of the core,
-110 mV with Y at 1.2 V and 109 mV with Y at 1.8 V, with Z at 1.348 V and
-1.940 V. It finds the devices by model and terminal, so it reads the extracted
-netlist as well as the schematic.
+The operating-point bench (op) gives the least margin of VDS over VDSAT of
+every MOS device of the core and of the buffer's two devices (XMTOP and
+XMFOLLOW), with Y at VCM and at VCM plus and minus 0.35 V, the datasheet's
+largest input. At slow (sign-off run of signoff/apf_phase.toml by `.ci/run`
+at commit bbb08c4, extracted core) the core keeps 110 mV, 110 mV and 109 mV
+at the three inputs, and the buffer's XMTOP 709, 368 and 26 mV, with OUT at
+2.166, 2.508 and 2.850 V. It finds the devices by model and terminal, so it
+reads the extracted netlist as well as the schematic.
 
 The reference bench (vcmref, schematic) gives VCM against AVDD/2, the current of the
 cell, its output resistance at 1 kHz and the settling of VCM to 1 mV after

@@ -37,13 +37,13 @@ The pins of the macro are listed in the following table.
 | pin       | direction | domain | function                                                   |
 |-----------|-----------|--------|------------------------------------------------------------|
 | AVDD      | supply    | 3.0 to 3.6 V | analog supply                                        |
-| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs                 |
+| DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs; either supply may come up first (section 7.2) |
 | VSS       | ground    |        | common ground and substrate                                |
 | IN        | input     | AVDD   | Y input, DC coupled, common mode equal to VCM              |
-| OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release |
+| OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, so a following stage is AC coupled (section 4) |
 | VCM       | output    | AVDD   | AVDD/2 reference for the driving stage                     |
 | IREF      | input     | AVDD   | 10 uA bias current into the macro                          |
-| EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous                       |
+| EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed (section 7.2) |
 | CLK       | input     | DVDD   | 16 MHz sequencer clock, may keep running while EN is 0     |
 | TRIM[2:0] | input     | DVDD   | capacitor trim code, static, default 3'b011                |
 | READY     | output    | DVDD   | 1 once OUT is released                                     |
@@ -60,7 +60,7 @@ combine them as shown in the second table.
 | temperature                    | -40    | 27     | 85     | C    |
 | IREF                           |        | 10     |        | uA   |
 | CLK frequency                  |        | 16     |        | MHz  |
-| IN amplitude, for THD below -46 dB |    |        | 0.4    | V peak |
+| IN amplitude, for THD below -46 dB |    |        | 0.35   | V peak |
 | source impedance at IN         |        | 100    |        | Ohm  |
 | load at OUT                    |        | 2      |        | pF   |
 
@@ -70,51 +70,87 @@ combine them as shown in the second table.
 | slow   | ss      | 3.0 V | 1.08 V | -40 C       | wcs                      |
 | fast   | ff      | 3.6 V | 1.32 V | 85 C        | bcs                      |
 
-The IN amplitude limit comes from the THD record of section 8 (`make sweep`
-recorded at commit 80392b7, tt, extracted cells), where 0.4 V peak gives
--54.8 dB and 0.5 V peak -38.5 dB. It holds at tt only; the THD row's 0.3 V
-peak is met at every corner.
+The IN amplitude limit of 0.35 V peak holds -46 dB of THD at every corner.
+The table gives the THD bench (analog part with the sequencer's outputs
+held, extracted cells) at 0.3 V peak from the sign-off run of `.ci/run` at
+commit bbb08c4, and at the larger amplitudes from `signoff sim
+signoff/apf.toml thd --corner CORNER --at peak=P`, run once each at commit
+b64edcf. At slow the peak of Z and OUT nears the buffer's headroom to AVDD
+(section 4), which sets the limit.
+
+| corner | 0.3 V peak | 0.35 V peak | 0.375 V peak | 0.4 V peak |
+|--------|------------|-------------|--------------|------------|
+| tt     | -59.5 dB   | -57.6 dB    | not run      | not run    |
+| slow   | -51.0 dB   | -50.1 dB    | -48.1 dB     | -44.5 dB   |
+| fast   | -59.4 dB   | -56.0 dB    | not run      | not run    |
 
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit cd4194b), with the DCCII, the trim capacitor and the hold switch
+(commit bbb08c4), with the DCCII, the trim capacitor and the hold switch
 extracted. Min and max are over the three corners, and typical is the tt
 corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
 |--------------------------------------------|---------|---------|---------|----------------|----------------|
 | lag at 1 MHz after trim                    | 87.77   | 90.15   | 92.51   | 85 to 95 deg   | extracted cells |
-| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.37 | 0.37 | 0.43 | 1.0 dB max  | extracted cells |
-| THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.1   | -46 dB max     | extracted cells |
-| active supply current (AVDD, DVDD, IREF)   |         | 331.7   |         | 400 uA max at tt | extracted cells |
-| power-down current (AVDD, DVDD, IREF)      | 0.158   | 0.231   | 0.808   | 1 uA max       | extracted cells |
-| wake-up, EN to READY and a settled tone    | 2.74    | 2.75    | 2.75    | 3 us max       | extracted cells |
-| hold droop over 100 ms at 85 C             | 14.4    | 14.4    | 38.9    | 50 mV max      | extracted cells, analog part |
+| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.35 | 0.35 | 0.40 | 1.0 dB max  | extracted cells |
+| THD at 1 MHz, 0.3 V peak                   | -59.5   | -59.5   | -51.0   | -46 dB max     | extracted cells, analog part |
+| active supply current (AVDD, DVDD, IREF)   |         | 327.8   |         | 400 uA max at tt | extracted cells |
+| power-down current (AVDD, DVDD, IREF), CLK running | 0.0010 | 0.0056 | 0.259 | 1 uA max; 0.4 uA max at fast (own row) | extracted cells |
+| power-down current, CLK running less CLK stopped | 0.0001 | 0.0001 | 0.0008 | -0.02 to 0.02 uA (own row) | extracted cells |
+| AVDD current with DVDD at 0 and EN low     | 0.0003  | 0.0005  | 0.0050  | 1 uA max (own row) | extracted cells |
+| wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.663 | 2.663 | 2.664 | 3 us max | extracted cells |
+| EN to READY after DVDD came up late        | 1.543   | 1.543   | 1.543   | 3 us max (own row) | extracted cells |
+| hold droop over 100 ms at 85 C             | 14.1    | 14.1    | 39.2    | 50 mV max      | extracted cells, analog part |
 | lag of the whole macro with the sequencer  | 87.78   | 90.15   | 92.47   | 85 to 95 deg   | extracted cells |
 | least phase margin of the feedback loops   | 55.7    | 56.8    | 57.6    | 45 deg min     | extracted cells |
 | model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.22    | 2 deg max      | model and extracted cells |
 | input-referred noise at 1 MHz              |         | 125.2   |         | 45 nV/rtHz (stretch) | extracted cells |
-| output offset, sigma of 30 samples         |         | 12.7    |         | 5 mV (stretch) | extracted cells |
+| output offset, sigma of 30 samples         |         | 10.1    |         | 5 mV (stretch) | extracted cells |
 
-The two stretch rows are not met. The noise is set by the degenerated copies
-into Z and their resistors, and the offset by the current mismatch of the
-copies into R2. The model row comes from the model bench of section 6. The
-hold bench drives the analog part with the sequencer's timing instead of
-running the sequencer, because its CLK edges stopped that long transient in
-ngspice (design note Time step collapse on CLK edges).
+Figures are in the units of the limit beside them. The two stretch rows are
+not met. The noise is set by the degenerated copies into Z and their
+resistors, and the offset by the current mismatch of the copies into R2.
+The offset's sigma fell from 12.7 mV (commit cd4194b) with no change to the
+core, because the level shifter's new devices moved the fixed seeds' draws
+to other devices. The model row comes from the model bench of section 6.
+The hold and THD benches drive the analog part with the sequencer's timing
+instead of running the sequencer (design notes Time step collapse on CLK
+edges and THD bench on the analog part), and the wake, tone, pd and
+supply-order benches run the whole macro with the sequencer in the stages
+where it acts (design note Whole-macro benches in stages).
+
+OUT sits about 0.9 V above VCM, at the level that the buffer's PMOS
+follower gives above Z, so a following stage must be AC coupled, and a
+second section cannot follow DC coupled (its IN must sit at VCM). The table
+gives OUT's DC level with Y at VCM and at VCM plus and minus 0.35 V, and
+the least margin (drain-source voltage over saturation voltage) of the
+buffer's two devices, from the op bench of the sign-off run of
+signoff/apf_phase.toml by `.ci/run` (commit bbb08c4) and, for tt, from
+`signoff sim signoff/apf.toml op --corner tt` at commit bbb08c4
+(schematics of the bias, the reference, the DCCII and the buffer).
+
+| corner                   | OUT, Y at VCM | OUT, Y at VCM - 0.35 V | OUT, Y at VCM + 0.35 V | OUT below AVDD at VCM + 0.35 V | buffer margin |
+|--------------------------|---------------|------------------------|------------------------|--------------------------------|---------------|
+| tt                       | 2.552 V       | 2.209 V                | 2.895 V                | 405 mV                         | 262 mV        |
+| slow                     | 2.508 V       | 2.166 V                | 2.850 V                | 150 mV                         | 26 mV         |
+| fast                     | 2.595 V       | 2.252 V                | 2.938 V                | 662 mV                         | 501 mV        |
+| ss, 3.0 V, 85 C, wcs     | 2.422 V       | 2.081 V                | 2.765 V                | 235 mV                         | 74 mV         |
+| ff, 3.6 V, -40 C, bcs    | 2.676 V       | 2.333 V                | 3.019 V                | 581 mV                         | 457 mV        |
+| ff, 3.0 V, 85 C, bcs     | 2.297 V       | 1.954 V                | 2.639 V                | 361 mV                         | 201 mV        |
 
 The phase of five mismatch samples at the trim's ends and at the crossings of
 passives against temperature is judged by the project's own row
 phase_samples, and every sample is met (sign-off run of
-signoff/apf_phase.toml by `.ci/run`, commit cd4194b, extracted cells).
+signoff/apf_phase.toml by `.ci/run`, commit bbb08c4, extracted cells).
 
 | corner                   | five samples after trim |
 |--------------------------|-------------------------|
-| ss, 3.0 V, -40 C, wcs    | 92.23 to 92.66 deg      |
-| ff, 3.6 V, 85 C, bcs     | 87.41 to 87.90 deg      |
-| ss, 3.0 V, 85 C, wcs     | 93.87 to 94.29 deg      |
-| ff, 3.6 V, -40 C, bcs    | 85.78 to 86.28 deg      |
+| ss, 3.0 V, -40 C, wcs    | 92.43 to 92.65 deg      |
+| ff, 3.6 V, 85 C, bcs     | 87.65 to 87.92 deg      |
+| ss, 3.0 V, 85 C, wcs     | 94.07 to 94.28 deg      |
+| ff, 3.6 V, -40 C, bcs    | 86.02 to 86.31 deg      |
 
 The trim saturates at code 0 on slow passives and at code 7 on fast ones, so
 these corners take mismatch untrimmed. The lead branch across R1 takes out
@@ -216,39 +252,99 @@ yet (design note Model of the lead branch above 4 MHz).
 
 ## 7 Power-down and wake-up
 
-EN rising enables the clock gate, and two flip-flops synchronise it. en_core
-then turns on the bias, the reference, the DCCII and the buffer. At count 8
-the hold switch closes, once XN and VCM are back at the held level, and at
-count 24 the buffer output is released and READY rises. EN falling opens the
-hold switch and turns every block off at once, with no clock needed. In
-power-down no flip-flop receives a clock edge, whether CLK runs or not, and
-OUT is held at VSS. The timing with a 16 MHz CLK is given below.
+### 7.1 Sequence
+
+The sequencer's clock gate is an AND of CLK, EN and a latch. EN rising
+opens it, and two flip-flops synchronise EN. en_core then turns on the
+bias, the reference, the DCCII and the buffer. At count 8 the hold switch
+closes, once XN and VCM are back at the held level, and at count 24 the
+buffer output is released and READY rises. The latch closes the gate on the
+first low phase of CLK after READY, so no node of the sequencer toggles in
+the active state either. EN falling opens the hold switch and turns every
+block off at once, with no clock needed. In power-down the gate's output
+stays low whether CLK runs or not, and OUT is held at VSS. The timing with a
+16 MHz CLK is given below.
 
 | event                                   | time after EN rises     | source              |
 |-----------------------------------------|-------------------------|---------------------|
-| en_core high, bias and core on          | 2 to 3 CLK periods      | sequencer RTL       |
-| hold switch closed (count 8)            | 0.6 to 0.7 us           | sequencer RTL       |
-| OUT released, READY high (count 24)     | 1.606 to 1.607 us (1.625 us max) | pd bench at each corner, sign-off run at commit cd4194b, extracted cells |
-| OUT tone within 0.2 dB and 3 deg        | 2.74 to 2.75 us         | wake bench at each corner, same run, extracted cells |
+| en_core high, bias and core on          | 0.5 to 2 CLK periods    | sequencer RTL       |
+| hold switch closed (count 8)            | 0.53 to 0.63 us         | sequencer RTL       |
+| OUT released, READY high (count 24)     | 1.543 to 1.544 us (1.531 to 1.625 us over the phase of EN to CLK) | pd bench at each corner, sign-off run at commit bbb08c4, extracted cells; sequencer RTL |
+| OUT tone within 0.2 dB and 3 deg, after 100 ms of power-down | 2.663 to 2.664 us | wake bench at each corner, same run, extracted cells |
 | power-down after EN falls               | immediate, asynchronous | sequencer RTL       |
 
+When EN rises while CLK is high, the rest of that CLK pulse reaches the
+first synchroniser stage, which may count it (design note Leakage of the
+sequencer in power-down, section 1). A duty-cycled receiver should raise EN
+at least 3 us before it uses OUT.
+
 The sequencer is placed and routed by the stock OpenROAD flow on the kit's
-standard cells (flow/wakeseq, 42.24 by 41.58 um), and every whole-macro
-bench simulates its routed netlist with the wire capacitance that OpenROAD
-extracts. Its timing after routing is given below
-(flow bench of the sign-off run at commit cd4194b, parasitics extracted by
-OpenROAD with a 5 % derate).
+standard cells (flow/wakeseq), and every whole-macro bench simulates its
+routed netlist with the wire capacitance that OpenROAD extracts. Its timing
+after routing is given below (flow bench of the sign-off run at commit
+bbb08c4, parasitics extracted by OpenROAD with a 5 % derate; the worst over
+its slow, 1.08 V, 125 C and fast, 1.32 V, -40 C Liberty corners).
 
-| figure                         | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | limit |
-|--------------------------------|---------------------|---------------------|-------|
-| worst setup slack at 16 MHz    | 5.465 ns            | 5.931 ns            | 0 ns min |
-| worst hold slack               | 0.385 ns            | 0.130 ns            | 0 ns min |
-| detailed-routing violations    | 0                   |                     | 0     |
+| figure                         | worst       | limit    |
+|--------------------------------|-------------|----------|
+| setup slack at 16 MHz          | 6.043 ns    | 0 ns min |
+| hold slack                     | 0.087 ns    | 0 ns min |
+| detailed-routing violations    | 0           | 0        |
 
-The hold switch keeps the capacitor node within 14.4 to 38.9 mV over 100 ms
-of power-down at 85 C (hold bench of the same run, extracted cells), so the section needs no recharge of C on
-waking. A duty-cycled receiver should raise EN at least 3 us before it uses
-OUT.
+### 7.2 Supplies
+
+AVDD and DVDD may come up in either order, and EN must be low until both
+are up. Each level shifter settles in its power-down state whenever DVDD is
+absent (design note Supply order of the level shifter), so with AVDD alone
+the analog part stays off. DVDD must not be taken away while EN is high:
+the level shifters then keep the macro biased, because nothing on AVDD tells
+DVDD's absence, until leakage resets them (1 to 10 ms at fast, not within
+100 ms at tt). Bring EN low first. A detector for that case is not built
+yet.
+
+The current in each state is given below. Every figure is a mean over whole
+clock periods of a transient of the whole macro with the extracted cells.
+
+| state                                         | tt        | slow      | fast      | source |
+|-----------------------------------------------|-----------|-----------|-----------|--------|
+| AVDD up, DVDD at 0, EN low: AVDD              | 0.49 nA   | 0.33 nA   | 4.98 nA   | supply-order bench, sign-off run at commit bbb08c4 |
+| DVDD up, AVDD at 0, EN low: DVDD              | 4.84 nA   | not run   | not run   | supply-order bench with DVDD first, `signoff sim signoff/apf.toml supply_order_dvdd_first --corner tt` at commit b64edcf |
+| both up, power-down, CLK running: all         | 5.65 nA   | 1.02 nA   | 259.5 nA  | pd bench, sign-off run at commit bbb08c4 |
+| of which DVDD                                 | 4.74 nA   | 0.29 nA   | 253.3 nA  | same |
+| both up, power-down, CLK stopped: all         | 5.28 nA   | 0.59 nA   | 258.6 nA  | same |
+| of which DVDD                                 | 4.77 nA   | 0.30 nA   | 253.3 nA  | same |
+| active, after READY: all                      | 327.8 uA  |           |           | supply bench, same run |
+| of which DVDD                                 | 5.4 nA    |           |           | same |
+
+The power-down current moves by at most 0.8 nA between CLK running and
+stopped at any corner, so it does not depend on the clock's frequency or
+edges. DVDD's power-down current is the leakage of the sequencer's 20
+cells, two thirds of it in its eight flip-flops (design note Leakage of the
+sequencer in power-down). With the supplies in either order, READY rose
+1.543 us after EN once both were up (supply-order bench at tt, slow and
+fast in the same run, and with DVDD first at tt).
+
+### 7.3 Long sleeps
+
+The hold switch keeps the capacitor node within 14.1 to 39.2 mV over
+100 ms of power-down at 85 C (hold bench of the same run, extracted cells),
+so the section needs no recharge of C on waking. The rest of the analog
+part drifts: after 100 ms of power-down VCM, IN, XN and CAP have fallen as
+below (wake bench of the same run, CLK and the tone stopped during the
+sleep). The wake-up figures of section 4 are taken from that state.
+
+| node after 100 ms of power-down | tt      | slow    | fast    |
+|---------------------------------|---------|---------|---------|
+| VCM and IN                      | 1.272 V | 1.320 V | 0.134 V |
+| XN and CAP                      | 1.372 V | 1.364 V | 0.316 V |
+| capacitor node                  | 1.846 V | 1.695 V | 1.999 V |
+
+When EN falls, the hold switch opens while the core turns off, and the
+capacitor node takes a capture step: 1.14 to 1.52 mV at code 3 and 1.53 to
+1.95 mV at code 0 over the three corners at 85 C (hold bench of the same
+run, the node 1 us after EN falls against its value as EN falls). The hold
+bench's droop is taken from the value as EN falls, so it counts the step,
+and the step lies within the hold budget of 50 mV at every corner.
 
 ## 8 Typical characteristics
 

@@ -23,8 +23,9 @@ continues a running clock and tone starts them on their grid and in phase
 
 | stage                               | netlist                          | step limit |
 |-------------------------------------|----------------------------------|------------|
-| supplies up, EN low, CLK stopped    | whole macro                      | 10 ns      |
+| supplies up, EN low, CLK and tone stopped | whole macro                 | 10 ns      |
 | 100 ms of power-down (wake bench)   | analog part, sequencer's timing  | 50 us      |
+| power-down with CLK running (pd bench) | whole macro                   | 5 ns       |
 | CLK starts, EN rises, until READY   | whole macro                      | 0.5 ns     |
 | after READY                         | analog part, sequencer's outputs held | 2 ns  |
 
@@ -53,3 +54,18 @@ the counting stage (`stop when` and `resume`), and ngspice stopped with
 'timestep too small' on the latch of the EN level shifter right after the
 first pause, at 0.5 us. The counting stage now runs without pauses, and the
 progress lines come between the stages.
+
+The supply-order bench first ran its supply stage with the tone at IN.
+With the sequencer of commit b97f225 at tt, ngspice stopped there with
+'timestep too small' at 6.60 us, as DVDD passed 0.72 V on its late ramp,
+and named the tone's node. The sequencer's outputs were all below 2 mV
+then, and VCM stood at 0.49 V, so nothing of the macro was switching. The
+same deck ran through with the tone at 0, or with a 2 ns step. The supply
+stage now stops the tone, as the wake bench's sleep does, and keeps its
+10 ns step. The cause inside ngspice was not found.
+
+The pd bench's power-down stages took a 0.5 ns step at first. No node of
+the sequencer toggles there since CLK was gated by EN, and at tt a 5 ns
+step gave 5.65 nA against 5.93 nA of power-down current and a clock share
+of 0.08 against 0.51 nA, in 3.2 against 5.2 minutes (`signoff sim
+signoff/apf.toml pd --corner tt`, once with each step).
