@@ -203,25 +203,27 @@ The configurations are listed below.
 | signoff/captrim.toml   | analog | DRC, LVS and extraction of the drawn trim capacitor, and its locked phase row |
 | signoff/holdsw.toml    | analog | DRC, LVS and extraction of the drawn hold switch, and its locked hold-droop row at 85 C |
 
-The run of `.ci/run` at commit cd4194b took 1892 s of wall time on 8 cores
-and 138.6 CPU-minutes in all. Each configuration's time is given below. apf
-then had 5 of the 8 cores and set the wall time, so its share was raised to
-7 after that run.
+The run of `.ci/run` on a clean clone at commit fc85581 took 590 s of wall
+time on 8 cores and 59.2 CPU-minutes in all, and every configuration ended
+SIGNOFF PASS, with the two stretch rows printed as missed. Each
+configuration's time is given below.
 
 | configuration | cores | wall time | CPU time   |
 |---------------|-------|-----------|------------|
-| apf           | 5     | 1821 s    | 130.2 min  |
-| apf_phase     | 2     | 113 s     | 3.2 min    |
-| captrim       | 1     | 81 s      | 1.1 min    |
-| dccii         | 1     | 61 s      | 0.8 min    |
-| holdsw        | 1     | 124 s     | 1.9 min    |
+| apf           | 7     | 531 s     | 49.2 min   |
+| apf_phase     | 2     | 172 s     | 4.1 min    |
+| captrim       | 1     | 116 s     | 1.4 min    |
+| dccii         | 1     | 78 s      | 0.9 min    |
+| holdsw        | 1     | 197 s     | 2.5 min    |
 
-The next run, at commit d711514 with apf on 7 cores, took 1772 s of wall
-time and 153.8 CPU-minutes, above the 150 that CI allows, so the THD bench
-then moved to the analog part, which saves about 29 CPU-minutes at the three
-corners (design note THD bench on the analog part). The run at commit
-a4e0ce3 then took 1389 s of wall time on 8 cores and 128.1 CPU-minutes, apf
-1321 s of it on 7 cores, and every configuration ended SIGNOFF PASS.
+The run at commit a4e0ce3 had taken 1389 s of wall time and 128.1
+CPU-minutes, apf 1321 s of it. The wake, tone, pd and supply-order benches
+now run the whole macro only while the sequencer acts (design note
+Whole-macro benches in stages), and the sequencer's clock gate closes after
+READY. The run at commit bbb08c4 failed its faults check on
+hold_gates_swapped, whose faulted trim search lost its operating point at
+slow (design note Operating point of the trim search with the capacitor node
+floating).
 
 ## 6 Block benches
 

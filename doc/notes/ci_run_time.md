@@ -17,3 +17,7 @@ of 8 cores, and the others one or two each, so the cores are oversubscribed
 for the first two minutes only. That run took 1772 s but 153.8
 CPU-minutes, which the THD bench then cut (design note THD bench on the
 analog part).
+
+With the wake, tone, pd and supply-order benches in stages (design note
+Whole-macro benches in stages), the run on a clean clone at commit fc85581
+took 590 s of wall time and 59.2 CPU-minutes, apf 531 s of it on 7 cores.
