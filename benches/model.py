@@ -45,7 +45,7 @@ venh   enh  0 {vdd}
 venhb  enhb 0 0
 xiref  iref bench_iref
 xbias  avdd 0 iref enh enhb vbn vcn vbp vcp biasgen
-xvcm   avdd 0 enhb vbn vcn vcm vcmref
+xvcm   avdd 0 enhb vbn vcn avdd vcm vcmref
 """
 
 

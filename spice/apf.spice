@@ -17,7 +17,7 @@ xlst2   AVDD DVDD VSS TRIM2   T2H  T2HB  lvshift
 
 * bias and reference
 xbias   AVDD VSS IREF ENH ENHB VBN VCN VBP VCP        biasgen
-xvcm    AVDD VSS ENHB VBN VCN VCM                     vcmref
+xvcm    AVDD VSS ENHB VBN VCN RELH VCM                vcmref
 
 * signal path
 xcore   AVDD VSS IN XN XP CAP Z VBN VBP VCP ENH ENHB      dccii

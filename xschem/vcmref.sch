@@ -13,6 +13,7 @@ C {iopin.sym} -400 -430 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -160 -300 0 0 {name=p3 lab=ENHB}
 C {ipin.sym} -360 -400 0 0 {name=p4 lab=VBN}
 C {ipin.sym} -360 -370 0 0 {name=p5 lab=VCN}
+C {ipin.sym} -360 -340 0 0 {name=p7 lab=RELH}
 C {opin.sym} 760 30 0 0 {name=p6 lab=VCM}
 
 T {string} -120 -400 0 0 0.3 0.3 {}
@@ -27,7 +28,6 @@ C {sg13g2_pr/rhigh.sym} 20 -180 0 1 {name=RT w=0.5e-6 l=64e-6 model=rhigh body=V
 N 20 -150 20 -120 {lab=TAP}
 N 20 -120 20 -90 {lab=TAP}
 N 20 -120 160 -120 {lab=TAP}
-N 160 -120 300 -120 {lab=TAP}
 C {lab_wire.sym} 90 -120 0 0 {name=l5 lab=TAP}
 C {sg13g2_pr/rhigh.sym} 20 -60 0 1 {name=RB w=0.5e-6 l=64e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 20 -30 20 0 {lab=D2}
@@ -53,6 +53,7 @@ C {lab_pin.sym} 20 180 0 1 {name=l16 lab=VSS}
 
 T {follower} 260 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -120 0 0 {name=MF l=2u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -120 0 0 {name=l40 lab=TAPF}
 C {lab_pin.sym} 340 -150 0 1 {name=l17 lab=AVDD}
 C {lab_pin.sym} 340 -120 0 1 {name=l20 lab=VCM}
 N 340 -90 340 30 {lab=VCM}
@@ -91,3 +92,31 @@ T {MS} -400 484 0 0 0.2 0.2 {}
 T {sink, twice MD1, 9.1 uA at tt} -300 484 0 0 0.2 0.2 {}
 T {CD} -400 508 0 0 0.2 0.2 {}
 T {2 pF, 20 ns with the follower, keeps wake-up short} -300 508 0 0 0.2 0.2 {}
+
+T {tap filter} 900 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MFS l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -300 0 0 {name=l41 lab=RELH}
+C {lab_pin.sym} 920 -330 0 1 {name=l42 lab=TAP}
+C {lab_pin.sym} 920 -270 0 1 {name=l43 lab=TAPF}
+C {lab_pin.sym} 920 -300 0 1 {name=l44 lab=AVDD}
+C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=RF0 w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -230 0 0 {name=l50 lab=TAP}
+C {lab_pin.sym} 1000 -170 0 0 {name=l51 lab=RF1}
+C {sg13g2_pr/rhigh.sym} 1080 -200 0 0 {name=RF1 w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 -230 0 0 {name=l52 lab=RF1}
+C {lab_pin.sym} 1080 -170 0 0 {name=l53 lab=RF2}
+C {sg13g2_pr/rhigh.sym} 1160 -200 0 0 {name=RF2 w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -230 0 0 {name=l54 lab=RF2}
+C {lab_pin.sym} 1160 -170 0 0 {name=l55 lab=RF3}
+C {sg13g2_pr/rhigh.sym} 1240 -200 0 0 {name=RF3 w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 -230 0 0 {name=l56 lab=RF3}
+C {lab_pin.sym} 1240 -170 0 0 {name=l57 lab=TAPF}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CF model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 0 {name=l80 lab=TAPF}
+C {lab_pin.sym} 900 -70 0 0 {name=l81 lab=VSS}
+T {MFS} -400 532 0 0 0.2 0.2 {}
+T {shorts the filter until release, so the tap settles through the string alone} -300 532 0 0 0.2 0.2 {}
+T {RF0 to RF3} -400 556 0 0 0.2 0.2 {}
+T {3.9 MOhm, 35 times the tap's 110 kOhm, in four units so that their own capacitance settles by release} -300 556 0 0 0.2 0.2 {}
+T {CF} -400 580 0 0 0.2 0.2 {}
+T {0.8 pF, 13 nV/rtHz of RF at 1 MHz, and 7.8 time constants with the string's 207 kOhm by release} -300 580 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ venh   enh  0 {vdd}
 venhb  enhb 0 0
 xiref  iref bench_iref
 xbias  avdd 0 iref enh enhb vbn vcn vbp vcp biasgen
-xvcm   avdd 0 enhb vbn vcn vcm vcmref
+xvcm   avdd 0 enhb vbn vcn avdd vcm vcmref
 
 * ---------------------------------------------------------------- ports
 * CAP and Z sit on 1 F to an AC source, open at DC and shorted at 1 MHz, so
