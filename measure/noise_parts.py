@@ -27,7 +27,7 @@ SUM_TOLERANCE_PCT = 1.0
 # a total against the sum of its parts, in power
 PART_TOLERANCE = 1e-3
 
-Device = namedtuple("Device", "name model kind nets size")
+Device = namedtuple("Device", "name model kind nets size params")
 Matching = namedtuple("Matching", "found kinds dummies ties")
 Share = namedtuple("Share", "name cell kind power parts")
 
@@ -76,7 +76,8 @@ def read_device(words):
     if letter == "r":
         if len(words) < 4:
             raise NoiseError(f"{name}: resistor without two nets and a value")
-        return Device(name, "r", "primitive", tuple(words[1:3]), (rounded(number(words[3])),))
+        value = rounded(number(words[3]))
+        return Device(name, "r", "primitive", tuple(words[1:3]), (value,), (("r", value),))
     if letter != "x":
         raise NoiseError(f"{name}: not a kit device, resistor or capacitor")
 
@@ -102,7 +103,8 @@ def read_device(words):
     missing = [key for key in keys if key not in params]
     if missing:
         raise NoiseError(f"{name}: {model} without {', '.join(missing)}")
-    return Device(name, model, kind, nets, tuple(rounded(number(params[key])) for key in keys))
+    return Device(name, model, kind, nets, tuple(rounded(number(params[key])) for key in keys),
+                  tuple(sorted(params.items())))
 
 
 def cell_devices(text, cell):
@@ -134,19 +136,19 @@ def is_dummy(device):
     return device.nets[first].lower() == device.nets[second].lower()
 
 
-def shape_key(device):
+def likeness(device):
     fixed, pair = SHAPES[device.kind]
     nets = [net.lower() for net in device.nets]
-    return (device.kind, device.model, device.size, tuple(nets[k] for k in fixed),
+    return (device.kind, device.model, device.params, tuple(nets[k] for k in fixed),
             frozenset(nets[k] for k in pair))
 
 
 def merged(devices):
-    """Schematic devices alike in model, nets and size, joined under one
-    name (XCM1+XCM2), since no extraction can tell them apart."""
+    """Schematic devices alike in model, nets and every parameter, joined
+    under one name (XCM1+XCM2), since no extraction can tell them apart."""
     groups = {}
     for device in devices:
-        groups.setdefault(shape_key(device), []).append(device)
+        groups.setdefault(likeness(device), []).append(device)
     return [group[0]._replace(name="+".join(device.name for device in group))
             for group in groups.values()]
 
