@@ -18,9 +18,9 @@ CELL_GROUPS = {"outbuf": "buffer", "biasgen": "bias", "vcmref": "vcmref"}
 
 # ---------------------------------------------------------------- resistor check
 # One unit of R1 and one of the reference string, each into a noiseless
-# 8 kOhm load. The deck fails unless the kit's subcircuits give the thermal
+# 8 kOhm load. The bench stops unless the kit's subcircuits give the thermal
 # noise of their DC resistance, because a resistor model without it would
-# drop R1, R2 and the string from every figure below.
+# drop R1, R2 and the string from every share.
 UNITS = {
     "rppd":  "w=2e-6 l=61.64e-6 b=0",
     "rhigh": "w=0.5e-6 l=64e-6 b=0",
