@@ -22,6 +22,7 @@ THD_STOP_US = 8
 THD_START_US = 4
 WAKE_STOP_US = 11
 WAKE_STEP_NS = 5
+NOISE_SWEEP = "noise v(out) vsig dec 20 100k 4meg"
 WORKERS = 3
 
 
@@ -85,14 +86,14 @@ def frequency_records(settings, header, folder, corner, held):
 
     notes = [f"phase and magnitude of OUT against IN, corner {corner}, code {held} held by the trim search",
              "source: model (Verilog-A, parameters from block benches on the extracted cells at this corner)"]
+    start = cpu_seconds()
+    for code in trim.CODES:
+        result, error = attempt(transistor_response, settings, header, code)
+        rows += sweep_rows("transistors", code, result, error)
+    transistor_cpu = cpu_seconds() - start
+    notes.append("source of the transistor rows: extracted cells (dccii, captrim, holdsw), other cells schematic")
     cpu_rows = []
     if corner == "tt":
-        start = cpu_seconds()
-        for code in trim.CODES:
-            result, error = attempt(transistor_response, settings, header, code)
-            rows += sweep_rows("transistors", code, result, error)
-        transistor_cpu = cpu_seconds() - start
-        notes.append("source of the transistor rows: extracted cells (dccii, captrim, holdsw), other cells schematic")
         cpu_rows = [["transistors", f"{transistor_cpu:.2f}"], ["model", f"{model_cpu:.2f}"],
                     ["ratio", f"{transistor_cpu / model_cpu:.1f}"]]
     return rows, notes, cpu_rows
@@ -160,6 +161,29 @@ def thd_records(settings, header, code):
     return rows
 
 
+# ---------------------------------------------------------------- noise
+def noise_records(settings, header, code):
+    deck = decks.preamble(header, settings["netlist"]) + decks.analog(code)
+    deck += f"""
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{NOISE_SWEEP}
+setplot noise1
+let out_nv = onoise_spectrum*1e9
+let in_nv = inoise_spectrum*1e9
+wrdata noise_spectrum.txt out_nv in_nv
+.endc
+.end
+"""
+    spice.run(deck, settings["dir"], "noise_spectrum", waves_only=True)
+    table = waves.read_table(Path(settings["dir"]) / "noise_spectrum.txt")
+    return [[f"{frequency:.6g}", f"{out:.3f}", f"{inp:.3f}"]
+            for frequency, out, inp in zip(waves.column(table, "frequency"), waves.column(table, "out_nv"),
+                                           waves.column(table, "in_nv"))]
+
+
 # ---------------------------------------------------------------- wake-up
 def wake_records(settings, header, code):
     enable_us = 2.02
@@ -204,6 +228,11 @@ def main():
     write_csv(folder / f"conditions_{corner}.csv", ["temp_c", "vdd_v", "code", "lag_deg", "met", "error"],
               condition_records(settings, code),
               [run, f"phase at 1 MHz at the held code, corner {corner} process and passives, limit 85 to 95 deg",
+               "source: extracted cells (dccii, captrim, holdsw), other cells schematic"])
+
+    write_csv(folder / f"noise_{corner}.csv", ["frequency_hz", "out_nv_rthz", "in_nv_rthz"],
+              noise_records(settings, header, code),
+              [run, f"noise density at OUT and referred to IN, 100 Ohm source from VCM, corner {corner}, code {code}",
                "source: extracted cells (dccii, captrim, holdsw), other cells schematic"])
 
     if corner == "tt":

@@ -52,20 +52,37 @@ def numbers(rows, *names):
 # ---------------------------------------------------------------- plots
 def frequency_plot(folder, out):
     figure, axes = plt.subplots(2, 3, figsize=(9, 4.8), sharex=True)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for column, corner in enumerate(CORNERS):
-        rows = [row for row in read_record(folder / f"frequency_{corner}.csv") if row["source"] == "model"]
+        rows = read_record(folder / f"frequency_{corner}.csv")
         for code in range(8):
-            frequency, lag, gain = numbers([row for row in rows if row["code"] == str(code)],
-                                           "frequency_hz", "lag_deg", "gain_db")
-            axes[0, column].semilogx(frequency, lag, linewidth=0.8, label=f"code {code}")
-            axes[1, column].semilogx(frequency, gain, linewidth=0.8)
-        axes[0, column].set_title(f"{corner}, model")
+            colour = colours[code % len(colours)]
+            for source, style in (("transistors", "-"), ("model", "--")):
+                picked = [row for row in rows if row["source"] == source and row["code"] == str(code)]
+                frequency, lag, gain = numbers(picked, "frequency_hz", "lag_deg", "gain_db")
+                label = f"code {code}" if source == "transistors" else None
+                axes[0, column].semilogx(frequency, lag, style, color=colour, linewidth=0.8, label=label)
+                axes[1, column].semilogx(frequency, gain, style, color=colour, linewidth=0.8)
+        axes[0, column].set_title(f"{corner}, transistors (model dashed)")
         axes[0, column].axhline(90, color="black", linewidth=0.5)
         axes[1, column].set_xlabel("frequency (Hz)")
     axes[0, 0].set_ylabel("lag (deg)")
     axes[1, 0].set_ylabel("|OUT/IN| (dB)")
     axes[0, 2].legend(fontsize=6, loc="upper left")
     save(figure, out / "apf_frequency.png")
+
+
+def noise_plot(folder, out):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        frequency, density = numbers(read_record(folder / f"noise_{corner}.csv"), "frequency_hz", "in_nv_rthz")
+        axis.semilogx(frequency, density, linewidth=0.9, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, out / "apf_noise.png")
 
 
 def lag_difference(rows, code):
@@ -164,7 +181,7 @@ def main():
     arguments = parser.parse_args()
     plt.rcParams.update(STYLE)
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for plot in (frequency_plot, agreement_plot, conditions_plot, thd_plot, wake_plot):
+    for plot in (frequency_plot, noise_plot, agreement_plot, conditions_plot, thd_plot, wake_plot):
         plot(arguments.records, arguments.out)
 
 

@@ -275,16 +275,24 @@ ENHB falls. The crossings are in doc/crossings.md.
 | slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 184 ns   |
 | fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 106 ns   |
 
-The buffer benches (outbuf_hd2 and outbuf_loop, schematic) drive the buffer from 16 kOhm
+The buffer bench (outbuf_hd2, schematic) drives the buffer from 16 kOhm
 with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt
 corner moved to 85 C (`--at temp=85`).
 
-| corner    | HD2       | THD       | output conductance | input capacitance | current | loop margin |
-|-----------|-----------|-----------|--------------------|-------------------|---------|-------------|
-| tt        | -77.1 dB  | -77.0 dB  | 2.41 mS            | 17.3 fF           | 67.0 uA | 48.3 deg    |
-| tt, 85 C  | -77.1 dB  | -77.0 dB  | 2.09 mS            | 17.3 fF           | 64.5 uA | not run     |
-| slow      | -75.8 dB  | -75.3 dB  | 2.72 mS            | 17.1 fF           | 69.5 uA | 47.7 deg    |
-| fast      | -77.2 dB  | -77.2 dB  | 2.18 mS            | 17.6 fF           | 66.6 uA | 49.3 deg    |
+| corner    | HD2       | THD       | output conductance | input capacitance | current |
+|-----------|-----------|-----------|--------------------|-------------------|---------|
+| tt        | -77.1 dB  | -77.0 dB  | 2.41 mS            | 17.3 fF           | 67.0 uA |
+| tt, 85 C  | -77.1 dB  | -77.0 dB  | 2.09 mS            | 17.3 fF           | 64.5 uA |
+| slow      | -75.8 dB  | -75.3 dB  | 2.72 mS            | 17.1 fF           | 69.5 uA |
+| fast      | -77.2 dB  | -77.2 dB  | 2.18 mS            | 17.6 fF           | 66.6 uA |
+
+The buffer's loop margin is taken from the stab bench on the whole analog
+part, whose Z is driven by the core itself. A block bench of the buffer
+alone gave 48.3 deg at tt with Z behind a bare 16 kOhm, and 68.8 deg with
+the 87 fF of the model's Z pole added (commit 7cee6df, schematic), against
+56.8 deg from the stab bench (sign-off run at commit fc85581), so no
+resistor and capacitor stand in for the core's Z, and that bench was
+removed.
 
 The sequencer's power-down bench (wakeseq_pd, routed netlist) runs the
 sequencer alone on DVDD with CLK and EN as in the bench fixture. It gives the
