@@ -35,10 +35,12 @@ cirefg irefg irefs 1p
 * With sequencer=0 the analog part runs alone, and sources give EN_CORE,
 * CAP_ON and OUT_ON the sequencer's timing (core_on, cap_on and out_on, all
 * low at en_fall). READY is then held low.
+* The trim code is t2 t1 t0. A trim_change above 0 moves it to t2_after
+* t1_after t0_after at that time, with a 1 ns edge.
 .subckt bench_apf IN OUT EN READY IREFO IREF
 + avdd_start=0 avdd_end=1u dvdd_start=0 dvdd_end=1u
 + en_rise=2.02u en_fall=1 en_again=2 active=0
-+ t0=1 t1=1 t2=0
++ t0=1 t1=1 t2=0 trim_change=0 t0_after=1 t1_after=1 t2_after=0
 + clk_start=0 clk_pulses=0
 + tone_peak=0.3 tone_phase=0 tone_stop=0
 + sequencer=1 core_on=2.0625u cap_on=2.5625u out_on=3.5625u
@@ -78,12 +80,22 @@ ren    en_drive EN 1k
 cen    EN 0 50f
 
 * trim code
+.if (trim_change > 0)
+vchange change_drive 0 pwl(0 0 {trim_change} 0 {trim_change + 1n} 1)
+btrim0 trim0_drive 0 v = ({t0} + ({t0_after} - {t0})*v(change_drive))*v(dvdd)
+rtrim0 trim0_drive trim0 1k
+btrim1 trim1_drive 0 v = ({t1} + ({t1_after} - {t1})*v(change_drive))*v(dvdd)
+rtrim1 trim1_drive trim1 1k
+btrim2 trim2_drive 0 v = ({t2} + ({t2_after} - {t2})*v(change_drive))*v(dvdd)
+rtrim2 trim2_drive trim2 1k
+.else
 btrim0 trim0_drive 0 v = {t0}*v(dvdd)
 rtrim0 trim0_drive trim0 1k
 btrim1 trim1_drive 0 v = {t1}*v(dvdd)
 rtrim1 trim1_drive trim1 1k
 btrim2 trim2_drive 0 v = {t2}*v(dvdd)
 rtrim2 trim2_drive trim2 1k
+.endif
 
 * load and macro
 cout   OUT 0 2p

@@ -111,3 +111,33 @@ def crossing(t, x, level, after=0.0, rising=True):
     index = candidates[0]
     fraction = (level - x[index]) / (x[index + 1] - x[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+# ---------------------------------------------------------------- steps
+def jump(t, x, frequency, change, steady_start, periods=2):
+    """Deviation of x from its steady tone (DC and fundamental fitted over
+    periods from steady_start and taken back in time) with the largest
+    magnitude between change and steady_start, with its sign."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    grid, samples = _window(t, x, steady_start, periods, frequency)
+    if not np.all(np.isfinite(x)):
+        raise ToneError("non-finite sample")
+    if not t[0] <= change < steady_start:
+        raise ToneError(f"change at {change:.4g} s lies outside the run or after the steady fit")
+
+    def basis(times):
+        angle = 2 * np.pi * frequency * times
+        return np.column_stack([np.ones_like(times), np.cos(angle), np.sin(angle)])
+
+    coefficients, *_ = np.linalg.lstsq(basis(grid), samples, rcond=None)
+    inside = (t >= change) & (t < steady_start)
+    deviation = x[inside] - basis(t[inside]) @ coefficients
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def step_response(t, x, frequency, change, steady_start, step, periods=2):
+    """Jump of x at a change and the time at which its tone has settled
+    (settle_time from the change), both against the tone from steady_start."""
+    size = jump(t, x, frequency, change, steady_start, periods)
+    return size, settle_time(t, x, frequency, change, steady_start, step)

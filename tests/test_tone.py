@@ -1,10 +1,12 @@
 # ============================================================================
 # test_tone.py    tests of the tone measurements
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure import tone
+from measure import tone, waves
 
 FREQUENCY = 1e6
 
@@ -97,3 +99,84 @@ def test_rising_and_falling_crossings():
     assert tone.crossing(t, x, 0.5, rising=False) == pytest.approx(2.995, abs=0.01)
     with pytest.raises(tone.ToneError):
         tone.crossing(t, x, 0.5, after=3.5)
+
+
+# ---------------------------------------------------------------- trim steps
+CASES = Path(__file__).parent / "cases" / "trim_step"
+CHANGE = 3.25e-6
+STEADY = 10e-6
+
+
+def stepped(size, tau=0.2e-6, lag_after=2.3, stop=12.5e-6, step=2e-9):
+    """OUT-like tone whose phase moves at CHANGE, a positive peak of the input,
+    with a DC step of 'size' that decays from there."""
+    t = np.arange(0, stop, step)
+    after = t >= CHANGE
+    lag = np.where(after, 90.0 + lag_after, 90.0)
+    x = 2.55 + 0.29 * np.sin(2 * np.pi * FREQUENCY * t - np.radians(lag))
+    x[after] += size * np.exp(-(t[after] - CHANGE) / tau)
+    return t, x
+
+
+def test_jump_down_and_up():
+    t, x = stepped(-0.55)
+    assert tone.jump(t, x, FREQUENCY, CHANGE, STEADY) == pytest.approx(-0.55, abs=0.005)
+    t, x = stepped(0.30, lag_after=-2.3)
+    assert tone.jump(t, x, FREQUENCY, CHANGE, STEADY) == pytest.approx(0.30, abs=0.005)
+
+
+def test_jump_takes_the_larger_deviation_in_either_order():
+    for first, second in ((-0.55, 0.30), (0.30, -0.55)):
+        t, x = stepped(first, tau=0.1e-6)
+        later = t >= CHANGE + 2e-6
+        x[later] += second * np.exp(-(t[later] - CHANGE - 2e-6) / 0.1e-6)
+        assert tone.jump(t, x, FREQUENCY, CHANGE, STEADY) == pytest.approx(-0.55, abs=0.005)
+
+
+def disturbance(t, length, amplitude, lag, lag_after):
+    """What turns the settled tone into another one for 'length' after CHANGE."""
+    inside = (t >= CHANGE) & (t < CHANGE + length)
+    angle = 2 * np.pi * FREQUENCY * t[inside]
+    extra = np.zeros_like(t)
+    extra[inside] = amplitude * np.sin(angle - np.radians(lag)) - 0.29 * np.sin(angle - np.radians(lag_after))
+    return extra
+
+
+# The disturbed tone ends 1.5 us or 0.8 us after the change, and the answer
+# is one fit window later. At the change the disturbed tone adds -98 mV to
+# the step down and 6 mV to the step up.
+def test_settling_after_a_step_down():
+    t, x = stepped(-0.55, tau=0.1e-6)
+    x += disturbance(t, 1.5e-6, 0.29, 112.3, 92.3)
+    size, settled = tone.step_response(t, x, FREQUENCY, CHANGE, STEADY, 5e-9)
+    assert settled - CHANGE == pytest.approx(2.5e-6, abs=0.1e-6)
+    assert size == pytest.approx(-0.648, abs=0.005)
+
+
+def test_settling_after_a_step_up():
+    t, x = stepped(0.30, tau=0.1e-6, lag_after=-2.3)
+    x += disturbance(t, 0.8e-6, 0.45, 87.7, 87.7)
+    size, settled = tone.step_response(t, x, FREQUENCY, CHANGE, STEADY, 5e-9)
+    assert settled - CHANGE == pytest.approx(1.8e-6, abs=0.1e-6)
+    assert size == pytest.approx(0.306, abs=0.005)
+
+
+def test_jump_of_a_cut_run_fails():
+    table = waves.read_table(CASES / "cut.txt")
+    with pytest.raises(tone.ToneError):
+        tone.jump(table["time"], table["v(out)"], FREQUENCY, CHANGE, STEADY)
+
+
+def test_garbled_step_table_fails():
+    with pytest.raises(waves.WaveError):
+        waves.read_table(CASES / "garbled.txt")
+
+
+def test_jump_of_bad_samples_fails():
+    t, x = stepped(-0.55)
+    x[2000] = np.nan
+    with pytest.raises(tone.ToneError):
+        tone.jump(t, x, FREQUENCY, CHANGE, STEADY)
+    t, x = stepped(-0.55)
+    with pytest.raises(tone.ToneError):
+        tone.jump(t, x, FREQUENCY, STEADY + 1e-6, STEADY)
