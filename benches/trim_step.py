@@ -16,11 +16,12 @@ STEADY_PERIODS = 2
 WINDOW_STEP = 5e-9
 
 # The wake stage ends on a whole tone period, so the held stage starts the
-# tone at phase 0 and CHANGE_AT falls on a positive peak of the source.
+# tone at phase 0 and the change falls on a positive peak of the source.
+# From the operating point the tone starts with the held stage, so the
+# change comes a wake's length later.
 WAKE_UNTIL = 5e-6
 CHANGE_AT = 3.25e-6
 SETTLED_BY = 6e-6
-SETTLED_BEFORE = CHANGE_AT - STEADY_PERIODS / decks.TONE_HZ
 
 PLATE = "v(xbench.xana.xtrim.b{bit})"
 
@@ -35,10 +36,10 @@ def wake(prefix, folder, name, code):
     return stages.read_state(folder / f"{name}_wake.ic")
 
 
-def change(prefix, folder, name, before, after, state):
+def change(prefix, folder, name, before, after, state, at):
     """The analog part with the sequencer's outputs held, the code moving
-    from before to after at CHANGE_AT."""
-    params = dict(active=1, sequencer=0, clk_pulses=1, trim_change=f"{CHANGE_AT:g}", **decks.trim_bits(before))
+    from before to after at 'at'."""
+    params = dict(active=1, sequencer=0, clk_pulses=1, trim_change=f"{at:g}", **decks.trim_bits(before))
     params.update({f"{bit}_after": value for bit, value in decks.trim_bits(after).items()})
     if state is None:
         deck = prefix + decks.fixture(avdd_end=0, dvdd_end=0, **params)
@@ -46,7 +47,7 @@ def change(prefix, folder, name, before, after, state):
         deck = prefix + decks.fixture(**decks.continued(WAKE_UNTIL, **params))
         deck += stages.ic_lines(stages.carried(state))
     saves = ["v(in)", "v(out)"] + [PLATE.format(bit=bit) for bit in range(3)]
-    deck += decks.transient(CHANGE_AT + SETTLED_BY, STEP, saves, table=f"{name}.txt")
+    deck += decks.transient(at + SETTLED_BY, STEP, saves, table=f"{name}.txt")
     stages.run(deck, folder, name, waves_only=True)
     return waves.read_table(folder / f"{name}.txt")
 
@@ -65,25 +66,27 @@ def main(argv=None):
     folder = Path(settings["dir"])
     prefix = decks.preamble(spice.header_at(settings["header"]), settings["netlist"])
 
+    at = CHANGE_AT if args.start == "wake" else WAKE_UNTIL + CHANGE_AT
+    period = 1 / decks.TONE_HZ
     for before, after in CHANGES:
         name = f"{before}_to_{after}"
         state = wake(prefix, folder, name, before) if args.start == "wake" else None
-        table = change(prefix, folder, name, before, after, state)
+        table = change(prefix, folder, name, before, after, state, at)
         t = waves.column(table, "time")
         out = waves.column(table, "v(out)")
 
         # the tone must have settled before the change
-        tone.settle_time(t, out, decks.TONE_HZ, 0.0, SETTLED_BEFORE, WINDOW_STEP)
+        tone.settle_time(t, out, decks.TONE_HZ, 0.0, at - STEADY_PERIODS * period, WINDOW_STEP)
 
-        steady = CHANGE_AT + SETTLED_BY - STEADY_PERIODS / decks.TONE_HZ
-        size, settled = tone.step_response(t, out, decks.TONE_HZ, CHANGE_AT, steady, WINDOW_STEP)
+        steady = at + SETTLED_BY - STEADY_PERIODS * period
+        size, settled = tone.step_response(t, out, decks.TONE_HZ, at, steady, WINDOW_STEP)
         print(f"step_{name}_v = {size:.4f}")
-        print(f"settle_{name}_us = {(settled - CHANGE_AT) * 1e6:.4f}")
+        print(f"settle_{name}_us = {(settled - at) * 1e6:.4f}")
 
         # highest bottom plate of the units that the change switches on
         bits = switched_on(before, after)
         if bits:
-            last = np.searchsorted(t, CHANGE_AT) - 1
+            last = np.searchsorted(t, at) - 1
             plate = max(waves.column(table, PLATE.format(bit=bit))[last] for bit in bits)
             print(f"plate_{name}_v = {plate:.4f}")
 
