@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wakeseq.spice
-BLOCK_BENCHES := devhv dccii_ports op vcmref outbuf_hd2 lvshift wakeseq_pd wakeseq_cells
+BLOCK_BENCHES := devhv dccii_ports op vcmref outbuf_hd2 lvshift wakeseq_pd wakeseq_cells trim_step iref_open
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(DRAWN:%=build/gds/%.gds)
 

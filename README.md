@@ -66,10 +66,10 @@ The pins of the macro are listed in the following table. The subcircuit
 | IN        | input     | AVDD           | Y input, DC coupled, common mode equal to VCM              |
 | OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, AC coupled into a following stage |
 | VCM       | output    | AVDD           | AVDD/2 reference for the driving stage                     |
-| IREF      | input     | AVDD           | 10 uA bias current into the macro                          |
+| IREF      | input     | AVDD           | 10 uA bias current into the macro, required whenever EN is high |
 | EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed |
 | CLK       | input     | DVDD           | 16 MHz sequencer clock, may keep running while EN is 0     |
-| TRIM[2:0] | input     | DVDD           | capacitor trim code, static, default 3'b011                |
+| TRIM[2:0] | input     | DVDD           | capacitor trim code, default 3'b011; a change while EN is high settles within 1.8 us |
 | READY     | output    | DVDD           | 1 once OUT is released                                     |
 
 ## 3 Results

@@ -42,10 +42,10 @@ The pins of the macro are listed in the following table.
 | IN        | input     | AVDD   | Y input, DC coupled, common mode equal to VCM              |
 | OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, so a following stage is AC coupled (section 4) |
 | VCM       | output    | AVDD   | AVDD/2 reference for the driving stage                     |
-| IREF      | input     | AVDD   | 10 uA bias current into the macro                          |
+| IREF      | input     | AVDD   | 10 uA bias current into the macro, required whenever EN is high (section 7.2) |
 | EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed (section 7.2) |
 | CLK       | input     | DVDD   | 16 MHz sequencer clock, may keep running while EN is 0     |
-| TRIM[2:0] | input     | DVDD   | capacitor trim code, static, default 3'b011                |
+| TRIM[2:0] | input     | DVDD   | capacitor trim code, default 3'b011; a change while EN is high settles within 1.8 us (section 5) |
 | READY     | output    | DVDD   | 1 once OUT is released                                     |
 
 ## 3 Operating conditions
@@ -192,6 +192,23 @@ cells). The lag rises by about 1.6 deg from -40 to 85 C. The kit's rppd model ri
 The slow process holds its passives at wcs in this sweep, so its rows above
 55 C are the crossing that phase_samples judges, at 3.3 V rather than 3.0 V.
 
+TRIM[2:0] may be changed while EN is high. Every unit that the change
+switches on shares the charge of its floating bottom plate with the
+capacitor, and after a wake those plates stand near 2 V. OUT then steps
+down by up to 0.63 V, about twice the input's peak, and its tone is back
+within 0.2 dB and 3 deg of its new amplitude and phase within 1.8 us. A
+calibration loop must wait at least 2 us after each change before it
+measures the lag. The table gives the trim-step bench (`signoff sim
+signoff/apf.toml trim_step --corner CORNER`, commit 03e5e3e, extracted
+cells), with the change at a positive peak of the input.
+
+| change  | OUT step, tt | settling, tt | OUT step, slow | settling, slow | OUT step, fast | settling, fast |
+|---------|--------------|--------------|----------------|----------------|----------------|----------------|
+| 3 to 4  | -0.51 V      | 1.41 us      | -0.51 V        | 1.66 us        | -0.51 V        | 1.33 us        |
+| 4 to 3  | -0.47 V      | 1.35 us      | -0.46 V        | 1.55 us        | -0.46 V        | 1.33 us        |
+| 0 to 7  | -0.63 V      | 1.70 us      | -0.63 V        | 1.77 us        | -0.61 V        | 1.58 us        |
+| 7 to 0  | -0.11 V      | 1.18 us      | -0.10 V        | 1.20 us        | -0.12 V        | 1.38 us        |
+
 ## 6 Model
 
 model/apf.va is the transfer of the DCCII paper's section 3 written with ddt
@@ -323,6 +340,14 @@ cells, two thirds of it in its eight flip-flops (design note Leakage of the
 sequencer in power-down). With the supplies in either order, READY rose
 1.543 us after EN once both were up (supply-order bench at tt, slow and
 fast in the same run, and with DVDD first at tt).
+
+IREF must carry 10 uA whenever EN is high. The sequencer does not sense
+it, so with IREF open READY still rises 1.543 us after EN, while the core
+and the buffer stay unbiased and OUT stays at VSS. VCM keeps its level, and
+the macro draws only the reference's current from AVDD, 13.5 uA at tt and
+7.3 to 24.4 uA over the corners (`signoff sim signoff/apf.toml iref_open
+--corner CORNER`, commit 03e5e3e, extracted cells). READY does not show
+that IREF is present.
 
 ### 7.3 Long sleeps
 
