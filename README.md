@@ -47,7 +47,7 @@ painting and device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog
 | dccii   | input follower, two super-source-follower X stages, degenerated copies into XP and Z, R1, R2 | xschem/dccii.sch, layout/dccii.tcl |
 | outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch |
 | biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch  |
-| vcmref  | switched rhigh string with replica diodes, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
+| vcmref  | switched rhigh string with replica diodes, tap filtered at the follower's gate from release on, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch, layout/holdsw.tcl |
 | captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch, layout/captrim.tcl |
 | lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs, in power-down whenever DVDD is absent | xschem/lvshift.sch  |
@@ -229,7 +229,8 @@ floating).
 
 The block benches carry no row. They are run by `make blocks CORNER=tt` or one
 at a time by `signoff sim signoff/apf.toml BENCH --corner CORNER`, and the
-figures below come from those runs.
+figures below come from those runs at commit e59f8d7, unless a table names
+another run.
 
 The thick-oxide devices were read by the devhv bench (NMOS 4u/2u and PMOS
 8u/2u, VDS of 1.5 V, threshold at 100 nA times W/L) at the three corners,
@@ -246,12 +247,12 @@ and resistances of the core with its real neighbours.
 
 | figure                                  | tt               |
 |-----------------------------------------|------------------|
-| bN, bP (XN and XP against Y)            | 0.9819, 0.9940   |
-| aN, aP (Z current against XN and XP)    | 0.9872, 0.9933   |
-| phase of aN, aP at 1 MHz                | -1.14, -0.56 deg |
-| rXN, rXP at 1 MHz (real part)           | 53.5, 60.2 Ohm   |
-| R1 with rXN                             | 8054 Ohm         |
-| balance error e                         | -1.59 %          |
+| bN, bP (XN and XP against Y)            | 0.9821, 0.9933   |
+| aN, aP (Z current against XN and XP)    | 0.9869, 0.9932   |
+| phase of aN, aP at 1 MHz                | -1.38, -0.69 deg |
+| rXN, rXP at 1 MHz (real part)           | 53.8, 65.0 Ohm   |
+| R1 with rXN                             | 8045 Ohm         |
+| balance error e                         | -1.51 %          |
 
 The same bench with 30 mismatch samples, and the device-pair bench, are in
 doc/matching.md with the magnitude budget.
@@ -266,14 +267,20 @@ at the three inputs, and the buffer's XMTOP 709, 368 and 26 mV, with OUT at
 reads the extracted netlist as well as the schematic.
 
 The reference bench (vcmref, schematic) gives VCM against AVDD/2, the current of the
-cell, its output resistance at 1 kHz and the settling of VCM to 1 mV after
-ENHB falls. The crossings are in doc/crossings.md.
+cell, its output resistance at 1 kHz, and the settling of VCM to 1 mV of its
+final level when ENHB falls with VCM at 0 V, as after a long power-down. The
+tap filter goes in 1.5 us after ENHB falls, as at release, and the step that
+it leaves on VCM is given as well. The crossings are in doc/crossings.md.
 
-| corner | VCM     | VCM - AVDD/2 | current  | output resistance | settling |
-|--------|---------|--------------|----------|-------------------|----------|
-| tt     | 1.649 V | -1.4 mV      | 13.5 uA  | 10.7 kOhm         | 123 ns   |
-| slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 184 ns   |
-| fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 106 ns   |
+| corner | VCM     | VCM - AVDD/2 | current  | output resistance | settling | step at release |
+|--------|---------|--------------|----------|-------------------|----------|-----------------|
+| tt     | 1.649 V | -1.4 mV      | 13.5 uA  | 10.7 kOhm         | 1.19 us  | 0.91 mV         |
+| slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 7.23 us  | 1.04 mV         |
+| fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 1.93 us  | 1.10 mV         |
+
+At slow the tap is 3.3 mV short of its level at release and reaches it with
+the filter's time constant of about 3.6 us (design note Noise floor of the
+DCCII and the attempts on it, section 2).
 
 The buffer bench (outbuf_hd2, schematic) drives the buffer from 16 kOhm
 with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt

@@ -110,16 +110,14 @@ corner.
 | output offset, sigma of 30 samples         |         | 10.1    |         | 5 mV (stretch) | extracted cells |
 
 Figures are in the units of the limit beside them. The two stretch rows are
-not met. The noise is set by the degenerated copies into Z and their
-resistors, and the offset by the current mismatch of the copies into R2.
-The offset's sigma fell from 12.7 mV (commit cd4194b) with no change to the
-core, because the level shifter's new devices moved the fixed seeds' draws
-to other devices. The model row comes from the model bench of section 6.
+not met (section 4.2). The model row comes from the model bench of section 6.
 The hold and THD benches drive the analog part with the sequencer's timing
 instead of running the sequencer (design notes Time step collapse on CLK
 edges and THD bench on the analog part), and the wake, tone, pd and
 supply-order benches run the whole macro with the sequencer in the stages
 where it acts (design note Whole-macro benches in stages).
+
+### 4.1 Output level
 
 OUT sits about 0.9 V above VCM, at the level that the buffer's PMOS
 follower gives above Z, so a following stage must be AC coupled, and a
@@ -156,6 +154,36 @@ The trim saturates at code 0 on slow passives and at code 7 on fast ones, so
 these corners take mismatch untrimmed. The lead branch across R1 takes out
 about 1.7 deg at ss, 3.0 V, 85 C, wcs and 1.1 deg at fast (model bench,
 lever of the lead branch).
+
+### 4.2 Noise and offset
+
+The input-referred noise at 1 MHz is almost all current noise at Z, which
+reaches OUT through R2/(1 + aP), about 16 kOhm. The table gives the shares
+of the output noise power by cell from the noise_devices bench (`signoff
+sim signoff/apf.toml noise_devices --corner CORNER`, commit e59f8d7,
+extracted cells), which sums the extracted fingers by schematic device.
+
+| cell or group                     | tt       | slow     |
+|-----------------------------------|----------|----------|
+| DCCII devices                     | 68.2 %   | 68.1 %   |
+| DCCII resistors (R1, R2, the copies' degeneration) | 18.7 % | 19.0 % |
+| VCM reference                     | 6.2 %    | 5.8 %    |
+| bias cell                         | 4.2 %    | 4.6 %    |
+| output buffer                     | 1.1 %    | 0.9 %    |
+| others (switches, bench source)   | 1.5 %    | 1.6 %    |
+| input-referred noise at 1 MHz     | 119.7 nV/rtHz | 116.8 nV/rtHz |
+
+The current sources MI1P, MI1N and MZ and the follower sinks MI2N and MI2P
+carry most of the DCCII's share. The 45 nV/rtHz of the stretch row is out of
+reach of this topology within the active-current limit and the 3.0 V
+supply, because every device at Z would need about 1.6 V of degeneration
+(design note Noise floor of the DCCII and the attempts on it). The VCM
+reference's tap is filtered at its follower's gate from release on, which
+took its share from 14.2 % to 6.2 %.
+
+![Input-referred noise against frequency](plots/apf_noise.png)
+
+OFFSET_TEXT
 
 ## 5 Trim procedure
 
