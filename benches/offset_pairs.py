@@ -59,6 +59,7 @@ GROUPS = {
     "bias_switches":  ("biasgen MSW and clamps", {"biasgen": ["MSW", "MCL1", "MCL2", "MCL3", "MCL4"]}),
     "vcm_string":     ("vcmref RT, RB, MSW", {"vcmref": ["RT", "RB", "MSW"]}),
     "vcm_follower":   ("vcmref MF, MS, MD1, MD2, CD", {"vcmref": ["MF", "MS", "MD1", "MD2", "CD"]}),
+    "vcm_filter":     ("vcmref RF0 to RF3, CF, MFS, MCLF", {"vcmref": ["RF0", "RF1", "RF2", "RF3", "CF", "MFS", "MCLF"]}),
     "switches":       ("level shifters, hold and trim switches",
                        {"lvshift": "*", "holdsw": "*", "captrim": "*"}),
     "iref_bench":     ("the bench's IREF mirror", {"bench_iref": ["IREFD", "IREFO"]}),

@@ -465,3 +465,26 @@ and not kept follow them.
        3.0 V, 85 C, wcs with Y at VCM plus 0.35 V.
      - op bench of signoff/apf_phase.toml at rc_slow_hot (same note,
        section 5).
+   * - N9
+     - Offset: MI2N and MI2P at four times their area (16 um by 4 um).
+     - not kept
+     - 9.35 mV against 10.37 mV on the schematic, but the XP loop at
+       48.9 deg and the buffer's loop at 47.7 deg at ff, 3.6 V, -40 C, bcs.
+     - offset bench with 30 samples and stab bench on the schematic (design
+       note Output offset: attempts on the largest groups, section 3).
+   * - N10
+     - Offset: MI2N and MI2P at twice their area.
+     - not kept
+     - 9.71 mV, with the buffer's loop at 49.8 deg at the same crossing.
+     - same note, section 4.
+   * - N11
+     - Offset and noise: the copies' degeneration doubled to 4 kOhm.
+     - not kept
+     - 9.37 mV and 116.4 nV/rtHz, 0.09 deg more at the hot crossing, but
+       the XP loop at 49.8 deg at the cold fast crossing.
+     - same note, section 5.
+   * - N12
+     - Offset: the bias cell's NMOS mirrors at four times their area.
+     - not kept
+     - 10.23 mV, within the sampling error of 30 samples.
+     - same note, section 6.

@@ -120,3 +120,10 @@ T {RF0 to RF3} -400 556 0 0 0.2 0.2 {}
 T {3.9 MOhm, 35 times the tap's 110 kOhm, in four units so that their own capacitance settles by release} -300 556 0 0 0.2 0.2 {}
 T {CF} -400 580 0 0 0.2 0.2 {}
 T {0.8 pF, 13 nV/rtHz of RF at 1 MHz, and 7.8 time constants with the string's 207 kOhm by release} -300 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MCLF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -100 0 0 {name=l82 lab=ENHB}
+C {lab_pin.sym} 1120 -130 0 1 {name=l83 lab=TAPF}
+C {lab_pin.sym} 1120 -100 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 1120 -70 0 1 {name=l85 lab=VSS}
+T {MCLF} -400 604 0 0 0.2 0.2 {}
+T {empties CF in power-down, so that MF does not keep charging VCM from AVDD for microseconds} -300 604 0 0 0.2 0.2 {}
