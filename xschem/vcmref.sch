@@ -111,7 +111,7 @@ C {lab_pin.sym} 1160 -170 0 0 {name=l55 lab=RF3}
 C {sg13g2_pr/rhigh.sym} 1240 -200 0 0 {name=RF3 w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 -230 0 0 {name=l56 lab=RF3}
 C {lab_pin.sym} 1240 -170 0 0 {name=l57 lab=TAPF}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CF model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CF model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l80 lab=TAPF}
 C {lab_pin.sym} 900 -70 0 0 {name=l81 lab=VSS}
 T {MFS} -400 532 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ T {shorts the filter until release, so the tap settles through the string alone}
 T {RF0 to RF3} -400 556 0 0 0.2 0.2 {}
 T {3.9 MOhm, 35 times the tap's 110 kOhm, in four units so that their own capacitance settles by release} -300 556 0 0 0.2 0.2 {}
 T {CF} -400 580 0 0 0.2 0.2 {}
-T {0.8 pF, 13 nV/rtHz of RF at 1 MHz, and 7.8 time constants with the string's 207 kOhm by release} -300 580 0 0 0.2 0.2 {}
+T {0.6 pF, 17 nV/rtHz of RF at 1 MHz, and the tap within 1 mV at release at slow} -300 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MCLF l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -100 0 0 {name=l82 lab=ENHB}
 C {lab_pin.sym} 1120 -130 0 1 {name=l83 lab=TAPF}

@@ -183,7 +183,30 @@ took its share from 14.2 % to 6.2 %.
 
 ![Input-referred noise against frequency](plots/apf_noise.png)
 
-OFFSET_TEXT
+The output offset is the mismatch current into Z times the same 16 kOhm,
+and the trim does not touch it. The table gives the largest groups' share
+of its variance from the offset_pairs bench, which runs each group's draws
+alone over the offset row's 30 samples (`signoff sim signoff/apf.toml
+offset_pairs --corner tt --samples 30`, commit 8338790, extracted cells).
+The shares add to 113.5 %, because 30 samples leave covariances between
+independent groups.
+
+| group                                        | sigma at OUT | share of the variance |
+|----------------------------------------------|--------------|-----------------------|
+| the four copies with their cascodes          | 7.54 mV      | 51.6 %                |
+| the follower sinks MI2N and MI2P             | 6.03 mV      | 33.0 %                |
+| the XP source MI1P with its cascode          | 2.59 mV      | 6.1 %                 |
+| the bias cell's NMOS mirrors                 | 2.40 mV      | 5.2 %                 |
+| the XN source MI1N with its cascode          | 2.03 mV      | 3.7 %                 |
+| the input follower M0 and its sink           | 1.99 mV      | 3.6 %                 |
+| every other group                            | under 1.8 mV each | 10.3 % together  |
+| every device                                 | 10.50 mV     |                       |
+
+Both large groups sit in the X loops, and more area or degeneration on them
+took 2 to 6 deg from the XP loop or the buffer's loop (design note Output
+offset: attempts on the largest groups). A following stage must be AC
+coupled in any case (section 4.1), so the offset costs only headroom at
+OUT.
 
 ## 5 Trim procedure
 
