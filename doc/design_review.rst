@@ -426,14 +426,13 @@ and not kept follow them.
      - A small filter resistor with a large capacitor leaves the tap short
        of its level at count 8 and the wake-up row missed.
      - serious
-     - RF is 3.9 MOhm (35 times the tap's resistance) with CF of 0.8 pF, and
+     - RF is 3.9 MOhm (35 times the tap's resistance) with CF of 0.6 pF, and
        MFS shorts RF until release at count 24, so the tap settles through
-       the string alone. At slow the tap is still 3.3 mV short at release,
-       not within 1 mV, and reaches its level with the filter's 3.6 us time
-       constant, which moved no wake-up figure.
-     - wakeup row at tt, slow and fast with the filter in (2.6631, 2.6634
-       and 2.6629 us); vcmref block bench (VCM settled and the release
-       step); noise bench at tt.
+       the string alone and is within 1 mV at release at slow (0.08 mV).
+       MCLF empties CF in power-down.
+     - wakeup row at tt, slow and fast with the filter in (sign-off run);
+       vcmref block bench at the three corners and the four crossings (VCM
+       at release and the release step); noise bench at tt.
    * - N5
      - Copy degeneration and copy area were costed on headroom alone, while
        both move the XN copy pole and the worst phase sample at the hot

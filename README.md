@@ -170,7 +170,7 @@ The further targets are listed below.
 | make logic-bench       | the sequencer's Icarus bench on the RTL and on the routed gates           |
 | make logic             | the Icarus bench, then the worst setup and hold slack of the routed sequencer at its slow and fast Liberty corners with a 5 % derate, and its routing violations |
 | make model CORNER=slow | fits the model's parameters to the block benches of the extracted core and prints them with the model's lag against the transistors' at 0.3, 1 and 3 MHz |
-| make sweep             | the records too long for CI (8.0 minutes of wall time, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
+| make sweep             | the records too long for CI (6.0 minutes of wall time at commit 2d7d540, the three corners at once): doc/sweeps/*.csv and the datasheet's plots in doc/plots |
 
 `make sim` runs the whole macro with the sequencer at one corner (the tone
 bench through `signoff sim`), prints each stage of the run as it starts, and
@@ -274,13 +274,14 @@ it leaves on VCM is given as well. The crossings are in doc/crossings.md.
 
 | corner | VCM     | VCM - AVDD/2 | current  | output resistance | settling | step at release |
 |--------|---------|--------------|----------|-------------------|----------|-----------------|
-| tt     | 1.649 V | -1.4 mV      | 13.5 uA  | 10.7 kOhm         | 1.19 us  | 0.91 mV         |
-| slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 7.23 us  | 1.04 mV         |
-| fast   | 1.798 V | -2.2 mV      | 24.4 uA  | 8.0 kOhm          | 1.93 us  | 1.10 mV         |
+| tt     | 1.649 V | -1.4 mV      | 13.5 uA  | 10.7 kOhm         | 2.13 us  | 1.16 mV         |
+| slow   | 1.499 V | -0.9 mV      | 7.3 uA   | 14.4 kOhm         | 1.50 us  | 1.07 mV         |
+| fast   | 1.798 V | -2.3 mV      | 24.4 uA  | 8.0 kOhm          | 2.35 us  | 1.39 mV         |
 
-At slow the tap is 3.3 mV short of its level at release and reaches it with
-the filter's time constant of about 3.6 us (design note Noise floor of the
-DCCII and the attempts on it, section 2).
+The tap is within 1 mV of its level at release at every corner, and the
+settling past 1.5 us is the step that the filter's switch leaves (figures of
+commit 1c515ce; design note Noise floor of the DCCII and the attempts on it,
+section 2).
 
 The buffer bench (outbuf_hd2, schematic) drives the buffer from 16 kOhm
 with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt

@@ -160,18 +160,18 @@ lever of the lead branch).
 The input-referred noise at 1 MHz is almost all current noise at Z, which
 reaches OUT through R2/(1 + aP), about 16 kOhm. The table gives the shares
 of the output noise power by cell from the noise_devices bench (`signoff
-sim signoff/apf.toml noise_devices --corner CORNER`, commit e59f8d7,
+sim signoff/apf.toml noise_devices --corner CORNER`, commit 1c515ce,
 extracted cells), which sums the extracted fingers by schematic device.
 
 | cell or group                     | tt       | slow     |
 |-----------------------------------|----------|----------|
-| DCCII devices                     | 68.2 %   | 68.1 %   |
-| DCCII resistors (R1, R2, the copies' degeneration) | 18.7 % | 19.0 % |
-| VCM reference                     | 6.2 %    | 5.8 %    |
+| DCCII devices                     | 67.6 %   | 67.6 %   |
+| DCCII resistors (R1, R2, the copies' degeneration) | 18.5 % | 18.9 % |
+| VCM reference                     | 7.1 %    | 6.4 %    |
 | bias cell                         | 4.2 %    | 4.6 %    |
 | output buffer                     | 1.1 %    | 0.9 %    |
 | others (switches, bench source)   | 1.5 %    | 1.6 %    |
-| input-referred noise at 1 MHz     | 119.7 nV/rtHz | 116.8 nV/rtHz |
+| input-referred noise at 1 MHz     | 120.3 nV/rtHz | 117.2 nV/rtHz |
 
 The current sources MI1P, MI1N and MZ and the follower sinks MI2N and MI2P
 carry most of the DCCII's share. The 45 nV/rtHz of the stretch row is out of
@@ -179,7 +179,7 @@ reach of this topology within the active-current limit and the 3.0 V
 supply, because every device at Z would need about 1.6 V of degeneration
 (design note Noise floor of the DCCII and the attempts on it). The VCM
 reference's tap is filtered at its follower's gate from release on, which
-took its share from 14.2 % to 6.2 %.
+took its share from 14.2 % to 7.1 %.
 
 ![Input-referred noise against frequency](plots/apf_noise.png)
 
@@ -229,15 +229,15 @@ product from 0.87 to 1.16 of nominal, so it saturates at code 0 on slow
 passives and at code 7 on fast ones.
 
 The held code moves the lag with temperature and supply as below (record
-conditions of `make sweep` recorded at commit 80392b7, section 8, extracted
-cells). The lag rises by about 1.6 deg from -40 to 85 C. The kit's rppd model rises by
+conditions of `make sweep` at commit 2d7d540, section 8, extracted
+cells). The lag rises by 1.6 to 1.8 deg from -40 to 85 C. The kit's rppd model rises by
 170 ppm/K, 2.1 % over the range, which alone accounts for about 1.2 deg at
 90 deg of lag.
 
 | process | code | -40 C    | 27 C     | 85 C     | 3.0 V, 27 C | 3.6 V, 27 C |
 |---------|------|----------|----------|----------|-------------|-------------|
 | tt      | 3    | 89.37    | 90.15    | 91.01    | 90.14       | 90.15       |
-| slow    | 0    | 92.53    | 93.31    | 94.18    | 93.28       | 93.32       |
+| slow    | 0    | 92.35    | 93.31    | 94.18    | 93.28       | 93.32       |
 | fast    | 7    | 86.14    | 86.91    | 87.77    | 86.90       | 86.91       |
 
 The slow process holds its passives at wcs in this sweep, so its rows above
@@ -308,9 +308,9 @@ tau_alpha_p). The bench also moves each lever of the phase window alone in
 the model and prints what it does to the lag and the ripple (design note
 Phase lead across R1, section 6).
 
-The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.07 s of CPU
-time against 7.18 s for the transistors (record cpu_tt of `make sweep` at
-commit 80392b7, ngspice start-up included), about 100 times faster. Up to
+The model runs the eight-code sweep from 0.1 to 10 MHz at tt in 0.06 s of CPU
+time against 8.67 s for the transistors (record cpu_tt of `make sweep` at
+commit 2d7d540, ngspice start-up included), about 140 times faster. Up to
 4 MHz its lag stays between 0.74 deg below and 0.12 deg above the
 transistors' at every code, and its gain within 0.18 dB (record frequency_tt,
 second plot of section 8). Above 4 MHz the model leads the transistors more
@@ -425,15 +425,21 @@ and the step lies within the hold budget of 50 mV at every corner.
 ## 8 Typical characteristics
 
 The plots below are drawn by doc/plot_sweeps.py from the records in
-doc/sweeps, which one run of `make sweep` wrote and commit 80392b7 records
-(8.0 minutes of wall time). The frequency responses of every code come from
-the model at each corner, the agreement plot compares the model with the
-transistors at tt, and the other plots come from the transistors with the
-extracted cells.
+doc/sweeps, which one run of `make sweep` at commit 2d7d540 wrote (6.0
+minutes of wall time, the three corners side by side). That commit's VCM
+filter had 0.8 pF and no clamp, against 0.6 pF and MCLF since, which moves
+the noise at 1 MHz by 0.6 nV/rtHz at tt and nothing else that these plots
+show. The frequency responses of every code come from the transistors at
+each corner, with the model dashed beside them, the agreement plot compares
+the two at tt, and the other plots come from the transistors. Every
+transistor run has the extracted cells.
 Failed points, where a sweep has them, stay in the records with their
 reason.
 
-![Lag and magnitude against frequency for every code, model](plots/apf_frequency.png)
+![Lag and magnitude against frequency for every code, transistors and model](plots/apf_frequency.png)
+
+Above 4 MHz the model leads the transistors more and more in magnitude
+(section 6), so the model is not used for figures above 4 MHz.
 
 ![Model and transistors at tt](plots/apf_model_agreement.png)
 

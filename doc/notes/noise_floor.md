@@ -56,26 +56,35 @@ The reference string's tap reached VCM through the follower, and the source
 returns to VCM, so the string's 110 kOhm Thevenin resistance (5.6 % and
 5.5 % for RB and RT) reached the input at unity. The tap now feeds the
 follower MF through RF0 to RF3 (3.9 MOhm of rhigh in four units) with CF
-(0.8 pF) at MF's gate. MFS, a 0.3 um PMOS gated by RELH, shorts the filter's
+(0.6 pF) at MF's gate. MFS, a 0.3 um PMOS gated by RELH, shorts the filter's
 resistor until the buffer is released at count 24, so the tap settles
-through the string alone before the filter goes in.
+through the string alone before the filter goes in. MCLF empties CF in
+power-down.
 
 | figure                                      | before      | after       | run |
 |---------------------------------------------|-------------|-------------|-----|
-| noise at the input, tt, extracted cells     | 125.17      | 119.72 nV/rtHz | `signoff sim signoff/apf.toml noise --corner tt`, commit fc85581 and b8e29c4 |
-| VCM reference's share of the output power   | 14.18 %     | 6.20 %      | noise_devices at tt, commits bfe8cb1 and 7cee6df |
-| wake-up after 100 ms of power-down, tt, slow, fast | 2.6631, 2.6635, 2.6629 us | 2.6631, 2.6634, 2.6629 us | wake bench at each corner, commits fc85581 (sign-off run) and b8e29c4 |
-| VCM settled within 1 mV of its final level, tt, slow, fast | | 1.19, 7.23, 1.93 us | vcmref block bench (schematic), commit b8e29c4 |
-| VCM step when the filter goes in, tt, slow, fast | | 0.91, 1.04, 1.10 mV | same |
+| noise at the input, tt, extracted cells     | 125.17      | 120.33 nV/rtHz | `signoff sim signoff/apf.toml noise --corner tt`, commits fc85581 and 1c515ce |
+| VCM reference's share of the output power   | 14.18 %     | 7.14 %      | noise_devices at tt, commits bfe8cb1 and 1c515ce |
+| VCM within 1 mV of its level, after ENHB falls, tt, slow, fast | | 2.13, 1.50, 2.35 us | vcmref block bench (schematic), commit 1c515ce |
+| VCM step when the filter goes in, tt, slow, fast | | 1.16, 1.07, 1.39 mV | same |
 
 Kept. The first cut used 10 MOhm in ten units and 0.65 pF. The units' own
 capacitance to the substrate (about 34 fF each) still lagged at release,
 and VCM was 8.8 mV short of its level at tt, so the resistor was cut to four
-units and the capacitor raised to 0.8 pF. A 1 um MFS then stepped VCM by
-3.1 mV at release by charge injection, and the 0.3 um device by 0.9 mV. At
-slow the tap is still 3.3 mV short at release and reaches its level with
-the filter's 3.6 us time constant. That drift is DC and moved no wake-up
-figure. The reference bench's second copy, held in power-down for its
+units. With 0.8 pF a 1 um MFS stepped VCM by 3.1 mV at release by charge
+injection, and the 0.3 um device by 0.9 mV, but at slow the tap was still
+5.2 mV short at release. With 0.6 pF it is within 1 mV at release at slow
+(0.08 mV), for 0.6 nV/rtHz more noise at tt than with 0.8 pF. The wake-up
+row after 100 ms of power-down was met at tt, slow and fast with 0.8 pF
+(2.6631, 2.6634 and 2.6629 us, wake bench at each corner on the tree of
+commit b8e29c4) and is judged again with 0.6 pF by the sign-off run.
+
+With the filter alone, CF kept MF's gate up for microseconds after EN fell,
+and MF fed VCM from AVDD meanwhile. The pd bench then read 9.0 nA of
+difference between its windows with CLK running and stopped at fast, which
+was this decay and not the clock. MCLF, a minimum NMOS on ENHB, empties CF
+in power-down, and the difference fell back to 0.9 nA (`signoff sim
+signoff/apf.toml pd --corner fast`, commit 8338790). The reference bench's second copy, held in power-down for its
 operating point, made the operating point fail at slow once the filtered
 tap was added, and the first copy then took a wrong level (1.01 V). A
 1 GOhm path from that copy's VCM to ground, in the bench only, mends it.
@@ -140,7 +149,7 @@ noise was 115.2 nV/rtHz. The room at that crossing (38 mV) allows about
 
 ## 6 Where it stands
 
-The best figure kept is 119.72 nV/rtHz at tt on the extracted cells
+The best figure kept is 120.33 nV/rtHz at tt on the extracted cells
 (attempt 1). The target of 100 nV/rtHz is missed. Attempts 2 and 3 show
 that the sinks' noise can be taken out only with a new compensation of the
 XP loop and the buffer's loop, and attempt 4 that the sources at Z have no
