@@ -178,8 +178,8 @@ ends with the trim code, the lag, the OUT/IN ratio, the READY time and the
 path of a plot of IN, OUT and READY beside the run. The supplies come up on
 a long step with EN low, the sequencer counts from EN to READY on a 0.5 ns
 step, and the tone then runs on the analog part with the sequencer's
-outputs held (design note Whole-macro benches in stages). It took 1.8
-minutes on one core at tt at commit 1046e59 (lag 90.15 deg, OUT/IN 0.954,
+outputs held (design note Whole-macro benches in stages). It took 1.9
+minutes on one core at tt at commit b75d0a8 (lag 90.15 deg, OUT/IN 0.954,
 READY 1.543 us after EN), where it took 7.9 minutes as one transient at
 commit 2430354.
 
