@@ -76,7 +76,7 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run` at commit bbb08c4. The
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit e73e187. The
 dccii, captrim and holdsw are their extracted layouts (capacitance only) in
 every bench, and the other cells are schematics with the kit's junction areas
 and estimated wire loads. The hold and THD benches drive the analog part
@@ -90,25 +90,25 @@ own, on power and wake in real use (signoff/apf.toml).
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
 | phase             | 85 to 95 deg       | 90.15 deg     | 92.51 deg     | 87.77 deg     | extracted cells  | yes |
-| magnitude, worst of 10 samples | at most 1.0 dB | 0.35 dB | 0.40 dB    | 0.40 dB       | extracted cells  | yes |
-| thd               | below -46 dB       | -59.5 dB      | -51.0 dB      | -59.4 dB      | extracted cells, analog part | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.44 dB | 0.50 dB    | 0.50 dB       | extracted cells  | yes |
+| thd               | below -46 dB       | -59.3 dB      | -51.0 dB      | -59.3 dB      | extracted cells, analog part | yes |
 | active_current    | at most 400 uA     | 327.8 uA      |               |               | extracted cells  | yes |
-| powerdown_current | at most 1 uA       | 0.0056 uA     | 0.0010 uA     | 0.259 uA      | extracted cells  | yes |
-| wakeup, after 100 ms of power-down | at most 3 us | 2.663 us | 2.664 us   | 2.663 us      | extracted cells  | yes |
-| hold_droop, 85 C  | at most 50 mV      | 14.1 mV       | 16.6 mV       | 39.2 mV       | extracted cells, analog part | yes |
+| powerdown_current | at most 1 uA       | 0.0054 uA     | 0.0008 uA     | 0.259 uA      | extracted cells  | yes |
+| wakeup, after 100 ms of power-down | at most 3 us | 2.663 us | 2.663 us   | 2.663 us      | extracted cells  | yes |
+| hold_droop, 85 C  | at most 50 mV      | 14.6 mV       | 17.0 mV       | 38.9 mV       | extracted cells, analog part | yes |
 | function_typ      | 85 to 95 deg       | 90.15 deg     |               |               | extracted cells  | yes |
 | function          | 85 to 95 deg       | 90.15 deg     | 92.47 deg     | 87.78 deg     | extracted cells  | yes |
 | stability         | at least 45 deg    | 56.8 deg      | 57.6 deg      | 55.7 deg      | extracted cells  | yes |
 | logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
-| noise, stretch    | at most 45 nV/rtHz | 125.2 nV/rtHz |               |               | extracted cells  | no  |
-| offset, stretch   | sigma at most 5 mV | 10.1 mV, 30 samples |         |               | extracted cells  | no  |
+| noise, stretch    | at most 45 nV/rtHz | 120.3 nV/rtHz |               |               | extracted cells  | no  |
+| offset, stretch   | sigma at most 5 mV | 10.5 mV, 30 samples |         |               | extracted cells  | no  |
 | model_agreement   | at most 2 deg      | 0.07 deg      | 0.22 deg      | 0.11 deg      | model and extracted cells | yes |
 | flow_setup        | at least 0 ns      | 6.043 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_hold         | at least 0 ns      | 0.087 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
-| supply_order_dvdd_absent | at most 1 uA | 0.0005 uA   | 0.0003 uA     | 0.0050 uA     | extracted cells  | yes |
+| supply_order_dvdd_absent | at most 1 uA | 0.0002 uA   | 0.0001 uA     | 0.0046 uA     | extracted cells  | yes |
 | supply_order_wakeup | at most 3 us     | 1.543 us      | 1.543 us      | 1.543 us      | extracted cells  | yes |
-| pd_clock_share    | -0.02 to 0.02 uA   | 0.0001 uA     | 0.0003 uA     | 0.0008 uA     | extracted cells  | yes |
+| pd_clock_share    | -0.02 to 0.02 uA   | 0.0002 uA     | 0.0002 uA     | 0.0009 uA     | extracted cells  | yes |
 | pd_fast           | at most 0.4 uA     |               |               | 0.259 uA      | extracted cells  | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
@@ -118,11 +118,11 @@ same run of `.ci/run`.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 92.43 to 92.65 deg | 109 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 87.65 to 87.92 deg | 127 mV   | yes |
+| slow          | ss, 3.0 V, -40 C, wcs                   | 92.10 to 92.68 deg | 109 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 87.30 to 87.95 deg | 127 mV   | yes |
 | fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 94.07 to 94.28 deg | 88 mV    | yes |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.02 to 86.31 deg | 104 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 93.77 to 94.31 deg | 88 mV    | yes |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 85.63 to 86.33 deg | 104 mV   | yes |
 
 The lead branch across R1 (design note Phase lead across R1) closed the
 window at rc_slow_hot, where every sample lay at 95.51 to 95.83 deg before
@@ -137,7 +137,7 @@ below.
 |---------------|-----------------------------|------------|-----------|-----------|-----------|----------------------|
 | dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.30 deg | 87.66 deg | doc/dccii_layout.png |
 | captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.44 deg | 87.71 deg | doc/captrim_layout.png |
-| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 13.7 mV | 16.5 mV | 40.7 mV | doc/holdsw_layout.png |
+| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 14.3 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
 
 ## 4 Use
 
@@ -178,10 +178,10 @@ ends with the trim code, the lag, the OUT/IN ratio, the READY time and the
 path of a plot of IN, OUT and READY beside the run. The supplies come up on
 a long step with EN low, the sequencer counts from EN to READY on a 0.5 ns
 step, and the tone then runs on the analog part with the sequencer's
-outputs held (design note Whole-macro benches in stages). It took 1.9
-minutes on one core at tt at commit b75d0a8 (lag 90.15 deg, OUT/IN 0.954,
-READY 1.543 us after EN), where it took 7.9 minutes as one transient at
-commit 2430354.
+outputs held (design note Whole-macro benches in stages). It took 1 minute
+59 seconds of wall time on one core at tt at commit b75d0a8, which it
+prints as 2.0 minutes, with a lag of 90.15 deg, OUT/IN of 0.954 and READY
+1.543 us after EN. As one transient it took 7.9 minutes at commit 2430354.
 
 ## 5 Sign-off
 
@@ -203,20 +203,21 @@ The configurations are listed below.
 | signoff/captrim.toml   | analog | DRC, LVS and extraction of the drawn trim capacitor, and its locked phase row |
 | signoff/holdsw.toml    | analog | DRC, LVS and extraction of the drawn hold switch, and its locked hold-droop row at 85 C |
 
-The run of `.ci/run` on a clean clone at commit fc85581 took 590 s of wall
-time on 8 cores and 59.2 CPU-minutes in all, and every configuration ended
+The run of `.ci/run` on a clean clone at commit e73e187 took 550 s of wall
+time on 8 cores and 53.7 CPU-minutes in all, and every configuration ended
 SIGNOFF PASS, with the two stretch rows printed as missed. Each
 configuration's time is given below.
 
 | configuration | cores | wall time | CPU time   |
 |---------------|-------|-----------|------------|
-| apf           | 7     | 531 s     | 49.2 min   |
-| apf_phase     | 2     | 172 s     | 4.1 min    |
-| captrim       | 1     | 116 s     | 1.4 min    |
-| dccii         | 1     | 78 s      | 0.9 min    |
-| holdsw        | 1     | 197 s     | 2.5 min    |
+| apf           | 7     | 485 s     | 44.9 min   |
+| apf_phase     | 2     | 152 s     | 3.4 min    |
+| captrim       | 1     | 105 s     | 1.2 min    |
+| dccii         | 1     | 65 s      | 0.7 min    |
+| holdsw        | 1     | 161 s     | 2.1 min    |
 
-The run at commit a4e0ce3 had taken 1389 s of wall time and 128.1
+The run on a clean clone at commit fc85581 took 590 s and 59.2
+CPU-minutes. The run at commit a4e0ce3 had taken 1389 s of wall time and 128.1
 CPU-minutes, apf 1321 s of it. The wake, tone, pd and supply-order benches
 now run the whole macro only while the sequencer acts (design note
 Whole-macro benches in stages), and the sequencer's clock gate closes after

@@ -35,7 +35,8 @@ added, against 56.8 deg from the stab bench, so it was removed (README,
 section 6). The worst phase sample at rc_slow_hot moved from 94.29
 to 94.60 deg since the last table of this kind, because the VCM
 reference's new devices come before the core in the netlist and move the
-fixed seeds' draws onto other devices. None of this round's kept changes moves the X loops, so the wells'
+fixed seeds' draws onto other devices. The sign-off run at commit
+e73e187, whose clamp MCLF moves them again, drew 93.77 to 94.31 deg there. None of this round's kept changes moves the X loops, so the wells'
 estimate of the followers was not run again.
 
 ## 2 Misses and their mends

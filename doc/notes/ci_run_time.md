@@ -21,3 +21,6 @@ analog part).
 With the wake, tone, pd and supply-order benches in stages (design note
 Whole-macro benches in stages), the run on a clean clone at commit fc85581
 took 590 s of wall time and 59.2 CPU-minutes, apf 531 s of it on 7 cores.
+With the VCM filter and the new block benches, which no row reads and so
+no sign-off run starts, the run on a clean clone at commit e73e187 took
+550 s of wall time and 53.7 CPU-minutes.

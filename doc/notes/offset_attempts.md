@@ -4,10 +4,12 @@
 
 The offset row reads a sigma of 10.09 mV over 30 samples at tt against a
 stretch limit of 5 mV and a target of 8 mV (sign-off run of signoff/apf.toml
-by `.ci/run` at commit fc85581, extracted cells). The offset_pairs bench
-puts 44.0 % of the variance in the follower sinks MI2N and MI2P and 43.8 %
-in the four copies with their cascodes (design note Offset by matched
-group). Both groups sit in the X loops. The sinks set the current of the
+by `.ci/run` at commit fc85581, extracted cells), and 10.50 mV once the VCM
+filter's devices had moved the fixed seeds' draws (commit e73e187). The
+offset_pairs bench puts 44.0 % of the variance in the follower sinks MI2N
+and MI2P and 43.8 % in the four copies with their cascodes at commit
+fc85581 (design note Offset by matched group), and 33.0 % and 51.6 % at
+commit 8338790 (datasheet, section 4.2). Both groups sit in the X loops. The sinks set the current of the
 followers MM1N and MM1P, which the loops return through the shunt copies
 and copy into Z, and the copies turn the X currents into the Z current.
 
