@@ -1,4 +1,5 @@
 * hold.sp    droop of the capacitor node over 100 ms of power-down
+.include $ROOT/spice/apf_analog.spice
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
 .options method=gear reltol=1e-4 vntol=1e-5

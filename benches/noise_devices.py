@@ -81,7 +81,7 @@ def at_1mhz(names, values):
 def instances():
     """Instance and cell of every leaf below apf_analog."""
     found, inside = {}, False
-    for words in noise_parts.statements((ROOT / "spice" / "apf.spice").read_text()):
+    for words in noise_parts.statements((ROOT / "spice" / "apf_analog.spice").read_text()):
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1] == "apf_analog"

@@ -1,4 +1,5 @@
 * offset.sp    DC level of OUT against IN, one mismatch sample a run
+.include $ROOT/spice/apf_analog.spice
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
 

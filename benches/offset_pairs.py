@@ -14,7 +14,7 @@ from measure import mismatch, spice
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 FIXTURE = ROOT / "benches" / "fixture.spice"
-TOP_LEVEL = ROOT / "spice" / "apf.spice"
+TOP_LEVELS = (ROOT / "spice" / "apf_analog.spice", ROOT / "spice" / "apf.spice")
 CELLS = ("biasgen", "vcmref", "dccii", "outbuf", "holdsw", "captrim", "lvshift")
 RESULTS = "vos.figures"
 FIGURE_NAME = re.compile(r"^vos_(\w+)_mv$")
@@ -80,8 +80,8 @@ def offset_body():
             includes += 1
             continue
         lines.append(line)
-    if includes != 2:
-        raise mismatch.MismatchError(f"{OFFSET_DECK.name}: {includes} includes, expected apf and fixture")
+    if includes != len(TOP_LEVELS) + 1:
+        raise mismatch.MismatchError(f"{OFFSET_DECK.name}: {includes} includes, expected the two levels and the fixture")
     return "\n".join(lines) + "\n"
 
 
@@ -211,14 +211,14 @@ def sample(settings, seed):
     header = Path(settings["header"]).read_text()
     cells_text = mismatch.expand(settings["netlist"])
     fixture_text = FIXTURE.read_text()
-    top_text = TOP_LEVEL.read_text()
+    top_text = "\n".join(path.read_text() for path in TOP_LEVELS)
     body = offset_body()
     groups = cell_groups(cells_text, fixture_text)
     devices = list(enumerate(placed([cells_text, top_text, fixture_text], body, groups)))
     group_of = {path: group for _, (path, _, group) in devices}
 
     # offset deck as signoff runs it, with every draw printed
-    reference = spice.run(deck(header, [settings["netlist"], TOP_LEVEL, FIXTURE], body, probe_lines(devices)),
+    reference = spice.run(deck(header, [settings["netlist"], *TOP_LEVELS, FIXTURE], body, probe_lines(devices)),
                           folder, "reference")
     draws = draws_of(reference, devices)
     fixed = mismatch.fixed_header(header, folder / "models")

@@ -1,4 +1,5 @@
 * supply.sp    active supply current of the whole macro
+.include $ROOT/spice/apf_analog.spice
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
 .options method=gear reltol=1e-4 vntol=1e-5

@@ -1,4 +1,5 @@
 * thd.sp    distortion at OUT for a 0.3 V peak tone
+.include $ROOT/spice/apf_analog.spice
 .include $ROOT/spice/apf.spice
 .include $ROOT/benches/fixture.spice
 .options method=gear reltol=1e-4 vntol=1e-5

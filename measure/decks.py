@@ -19,6 +19,7 @@ def trim_bits(code):
 def preamble(header, netlist):
     """Header (models, corner and the standard cells of [spice]), cells and the top level."""
     lines = ["* apf command bench", header.rstrip(), f'.include "{netlist}"']
+    lines.append(f'.include "{ROOT / "spice" / "apf_analog.spice"}"')
     lines.append(f'.include "{ROOT / "spice" / "apf.spice"}"')
     lines.append(f'.include "{ROOT / "benches" / "fixture.spice"}"')
     lines.append(".options method=gear reltol=1e-4 vntol=1e-5")

@@ -35,7 +35,8 @@ The signal path and its control are shown below.
 
 The blocks are listed in the following table. Every leaf cell is an xschem
 schematic in sg13_hv devices, the level above is hand-written SPICE
-(spice/apf.spice), and the sequencer is SystemVerilog placed and routed on the
+(spice/apf_analog.spice for the analog part and spice/apf.spice for the macro,
+one file a level), and the sequencer is SystemVerilog placed and routed on the
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
 netlist, with the extracted wire capacitance of each net, every whole-macro
 bench simulates. The dccii, captrim and holdsw are also drawn, by
