@@ -107,23 +107,6 @@ C {lab_pin.sym} 480 140 0 0 {name=l46 lab=ENH}
 C {lab_pin.sym} 520 170 0 1 {name=l47 lab=VCP}
 C {lab_pin.sym} 520 140 0 1 {name=l48 lab=AVDD}
 
-T {wire estimates} 700 40 0 0 0.3 0.3 {}
-C {capa.sym} 740 140 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 740 110 0 1 {name=l49 lab=VBN}
-C {lab_pin.sym} 740 170 0 1 {name=l50 lab=VSS}
-C {capa.sym} 860 140 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 860 110 0 1 {name=l51 lab=VCN}
-C {lab_pin.sym} 860 170 0 1 {name=l52 lab=VSS}
-C {capa.sym} 980 140 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 980 110 0 1 {name=l53 lab=VBP}
-C {lab_pin.sym} 980 170 0 1 {name=l54 lab=VSS}
-C {capa.sym} 1100 140 0 0 {name=CW4 value=20f}
-C {lab_pin.sym} 1100 110 0 1 {name=l55 lab=VCP}
-C {lab_pin.sym} 1100 170 0 1 {name=l56 lab=VSS}
-C {capa.sym} 1220 140 0 0 {name=CW5 value=10f}
-C {lab_pin.sym} 1220 110 0 1 {name=l57 lab=IREF}
-C {lab_pin.sym} 1220 170 0 1 {name=l58 lab=VSS}
-
 T {device notes} -400 260 0 0 0.3 0.3 {}
 T {MSW} -400 300 0 0 0.2 0.2 {}
 T {IREF switch, 0.1 V drop at 10 uA} -300 300 0 0 0.2 0.2 {}
@@ -143,5 +126,3 @@ T {M3} -400 468 0 0 0.2 0.2 {}
 T {half NMOS unit, 5 uA} -300 468 0 0 0.2 0.2 {}
 T {MCL1 to MCL4} -400 492 0 0 0.2 0.2 {}
 T {minimum clamps, only leakage matters} -300 492 0 0 0.2 0.2 {}
-T {CW1 to CW5} -400 516 0 0 0.2 0.2 {}
-T {20 fF a line for its run to every block} -300 516 0 0 0.2 0.2 {}
