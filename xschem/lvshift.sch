@@ -156,12 +156,6 @@ N 2620 -30 2620 50 {lab=XDLY}
 N 2620 10 2700 10 {lab=XDLY}
 C {lab_pin.sym} 2700 10 0 1 {name=l79 lab=XDLY}
 
-T {wire estimates} 1000 140 0 0 0.3 0.3 {}
-C {capa.sym} 1060 40 0 0 {name=CW1 value=10f}
-C {lab_pin.sym} 1060 70 0 0 {name=l42 lab=VSS}
-C {capa.sym} 1460 40 0 0 {name=CW2 value=10f}
-C {lab_pin.sym} 1460 70 0 0 {name=l44 lab=VSS}
-
 T {device notes} -400 500 0 0 0.3 0.3 {}
 T {MI1} -400 540 0 0 0.2 0.2 {}
 T {minimum L, balanced with the NMOS} -300 540 0 0 0.2 0.2 {}
