@@ -12,6 +12,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wakeseq.spice
 BLOCK_BENCHES := devhv dccii_ports op vcmref outbuf_hd2 lvshift wakeseq_pd wakeseq_cells trim_step iref_open
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+RHIGH_CELLS := vcmref
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists logic logic-bench sim trim blocks match test signoff layout layout-plot rules model sweep clean
@@ -89,7 +90,7 @@ build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl layout/resistor_layers.py | $(
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1
 	@test -f $@ || { tail -5 build/gds/$*.magic.log >&2; exit 1; }
-	$(PYTHON) layout/resistor_layers.py $@
+	$(PYTHON) layout/resistor_layers.py $@ $(if $(filter $*,$(RHIGH_CELLS)),--rhigh)
 
 layout-plot: $(GDS) layout/layout_plot.py | $(PACKAGES)
 	@for cell in $(DRAWN); do $(PYTHON) layout/layout_plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -69,11 +69,6 @@ T {decoupling} 440 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 480 60 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 90 0 0 {name=l30 lab=VSS}
 
-T {wire estimates} 620 -60 0 0 0.3 0.3 {}
-C {capa.sym} 640 60 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 640 90 0 0 {name=l32 lab=VSS}
-C {capa.sym} 160 -90 0 0 {name=CW2 value=5f}
-C {lab_pin.sym} 160 -60 0 0 {name=l34 lab=VSS}
 
 T {device notes} -400 300 0 0 0.3 0.3 {}
 T {MSW} -400 340 0 0 0.2 0.2 {}
