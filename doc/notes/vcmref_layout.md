@@ -47,7 +47,7 @@ f88edcb and from `make rules` on the same GDS.
 | check                    | result                                     |
 |--------------------------|--------------------------------------------|
 | KLayout DRC of the kit   | clean                                      |
-| netgen LVS               | match, 7 ports                             |
+| netgen LVS               | unique match, 19 devices and 12 nets       |
 | LU.b (layout_rules.py)   | worst 10.79 um against 20 um               |
 | wide-line spacing        | no violation                               |
 | extraction (C only)      | 282.9 fF of wiring                         |
@@ -144,7 +144,21 @@ time ends with the wake itself. The smaller step was not traced to one
 cause. The drawn cell adds the head capacitance along the filter and
 simulates its transistors with drawn junction areas (pre_layout=0).
 
-The slow and fast corners of the block bench were not run on the drawn cell.
+The same two runs at slow and fast are compared in the next table (drawn
+cell at commit 4def1c7, schematic as above).
+
+| figure                   | slow, drawn | slow, schematic | fast, drawn | fast, schematic |
+|--------------------------|-------------|-----------------|-------------|-----------------|
+| VCM error from AVDD/2    | -0.946 mV   | -0.947 mV       | -2.255 mV   | -2.259 mV       |
+| supply current           | 7.34 uA     | 7.35 uA         | 24.36 uA    | 24.41 uA        |
+| settling after a wake    | 1.54 us     | 1.49 us         | 1.79 us     | 2.38 us         |
+| step at release          | 0.85 mV     | 1.08 mV         | 1.02 mV     | 1.42 mV         |
+| error from final at release | -0.79 mV | 0.13 mV         | 1.05 mV     | 1.44 mV         |
+
+At slow the drawn cell's filtered tap lies 0.79 mV below its final level at
+release, where the schematic's lies 0.13 mV above. The extra head
+capacitance along the filter slows the tap, but it stays within the 1 mV
+that the filter was sized for.
 
 ## 6 Proposed text
 
