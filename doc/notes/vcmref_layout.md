@@ -147,18 +147,18 @@ simulates its transistors with drawn junction areas (pre_layout=0).
 The same two runs at slow and fast are compared in the next table (drawn
 cell at commit 4def1c7, schematic as above).
 
-| figure                   | slow, drawn | slow, schematic | fast, drawn | fast, schematic |
-|--------------------------|-------------|-----------------|-------------|-----------------|
-| VCM error from AVDD/2    | -0.946 mV   | -0.947 mV       | -2.255 mV   | -2.259 mV       |
-| supply current           | 7.34 uA     | 7.35 uA         | 24.36 uA    | 24.41 uA        |
-| settling after a wake    | 1.54 us     | 1.49 us         | 1.79 us     | 2.38 us         |
-| step at release          | 0.85 mV     | 1.08 mV         | 1.02 mV     | 1.42 mV         |
-| VCM 0.2 us after release, from final | -0.79 mV | 0.13 mV | 1.05 mV | 1.44 mV     |
+| figure                               | slow, drawn | slow, schematic | fast, drawn | fast, schematic |
+|--------------------------------------|-------------|-----------------|-------------|-----------------|
+| VCM error from AVDD/2                | -0.946 mV   | -0.947 mV       | -2.255 mV   | -2.259 mV       |
+| supply current                       | 7.34 uA     | 7.35 uA         | 24.36 uA    | 24.41 uA        |
+| settling after a wake                | 1.54 us     | 1.49 us         | 1.79 us     | 2.38 us         |
+| step at release                      | 0.85 mV     | 1.08 mV         | 1.02 mV     | 1.42 mV         |
+| VCM 0.2 us after release, from final | -0.79 mV    | 0.13 mV         | 1.05 mV     | 1.44 mV         |
 
 At slow, VCM 0.2 us after release lies 0.79 mV below its final level on the
-drawn cell and 0.13 mV above it on the schematic, so the filtered tap of the
-drawn cell has settled less by release. It stays within 1 mV at every
-corner.
+drawn cell and 0.13 mV above it on the schematic, which points to a filtered
+tap that has settled less by release. At fast it is 1.05 mV on the drawn
+cell against 1.44 mV on the schematic.
 
 ## 6 Proposed text
 
