@@ -382,6 +382,63 @@ is that of ``.ci/run`` at commit bbb08c4).
        3.2 pF, so the window is closed within the section.
      - none
 
+The fourth round (the architecture's section 9: the hard macro) gave the
+findings below. The covers of H2 and of the drawn analog part wait for the
+assembly of the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A configuration that supplies apf as a drawn cell would meet a
+       second definition of it in spice/apf.spice, which ngspice refuses.
+     - blocks a row
+     - The top level is one file a level: spice/apf_analog.spice and
+       spice/apf.spice, which every deck includes side by side (commit
+       5d32bb6). apf_analog is not drawn yet.
+     - every bench of signoff/apf.toml in the sign-off run; the drawn
+       analog part stands in signoff/pending (apf_analog_layout).
+   * - H2
+     - The sequencer's only netlist carries ideal wire-load capacitors, so
+       LVS of the whole macro would fail.
+     - blocks a row
+     - Not built yet: the top cell is not assembled.
+     - none yet (apf_macro_layout in signoff/pending).
+   * - H3
+     - Configurations run one after another, and a long sleep at the wake
+       bench's step is about 2e8 steps.
+     - serious
+     - The configurations run side by side with their shares of the cores,
+       and the wake bench sleeps on the analog part with a long step.
+     - wall and CPU time of each configuration, printed by .ci/run.
+   * - H4
+     - Most rows could not see their cell's capacitance-only layout.
+     - moderate
+     - biasgen and vcmref take the phase row and say beside it that no
+       short bench sees their layout; lvshift takes the AVDD current with
+       DVDD absent. Each was run once with its wire estimates tripled: the
+       phase at tt did not move in the fourth decimal for biasgen and
+       vcmref, and lvshift's current moved from 0.3981 to 0.3982 nA at tt.
+       The buffer is not drawn yet.
+     - the configurations signoff/biasgen.toml, vcmref.toml and
+       lvshift.toml; design notes Layout of the bias cell, Layout of the
+       VCM reference and Layout of the level shifter.
+   * - H5
+     - A fault in a drawn cell that patches its schematic alone either
+       breaks the extraction's match or leaves the simulated circuit as it
+       was.
+     - serious
+     - hold_gates_swapped patches the hold switch's schematic and layout
+       script together and rebuilds the GDS, and the level shifter's fault
+       (mk_source_open) leaves MK's source unjoined in its layout script.
+     - the faults checks of signoff/apf.toml and signoff/lvshift.toml.
+
 The fifth round (the architecture's section 10: noise and offset before the
 last cells are drawn) gave the findings below. The levers that were tried
 and not kept follow them.

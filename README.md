@@ -10,8 +10,9 @@ and one grounded capacitor complete it, so H(s) = (1 - sCR1)/(1 + sCR1). The
 capacitor is trimmed by a 3-bit code, found once per process corner at 27 C
 and 3.3 V. A wake-up sequencer brings the macro from power-down to a settled
 output within microseconds. The DCCII core with R1 and R2, the trim
-capacitor and the hold switch are drawn in Magic, and every bench simulates
-their extracted netlists. The datasheet, with the
+capacitor, the hold switch, the bias cell, the VCM reference and the level
+shifter are drawn in Magic, and every bench simulates their extracted
+netlists. The output buffer is not drawn yet. The datasheet, with the
 pins, operating conditions, characteristics over corners, trim, sequencing
 and the main curves, is doc/datasheet.md.
 
@@ -39,19 +40,19 @@ schematic in sg13_hv devices, the level above is hand-written SPICE
 one file a level), and the sequencer is SystemVerilog placed and routed on the
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
 netlist, with the extracted wire capacitance of each net, every whole-macro
-bench simulates. The dccii, captrim and holdsw are also drawn, by
-layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl, which share the
-painting and device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog-A model of the section.
+bench simulates. Every cell but the buffer is also drawn, by its script in
+layout/ (layout/dccii.tcl and the others), which share the painting and
+device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
 | dccii   | input follower, two super-source-follower X stages, degenerated copies into XP and Z, R1, R2 | xschem/dccii.sch, layout/dccii.tcl |
 | outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch |
-| biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch  |
-| vcmref  | switched rhigh string with replica diodes, tap filtered at the follower's gate from release on, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch |
+| biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch, layout/biasgen.tcl |
+| vcmref  | switched rhigh string with replica diodes, tap filtered at the follower's gate from release on, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch, layout/vcmref.tcl |
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch, layout/holdsw.tcl |
 | captrim | 17.2 pF cap_cmim with 0.8, 1.6 and 3.2 pF units switched at the bottom plate | xschem/captrim.sch, layout/captrim.tcl |
-| lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs, in power-down whenever DVDD is absent | xschem/lvshift.sch  |
+| lvshift | 1.2 V to 3.3 V level shifter with true and complement outputs, in power-down whenever DVDD is absent | xschem/lvshift.sch, layout/lvshift.tcl |
 | wakeseq | clock gate on CLK, EN and a latch that closes at READY, synchroniser, hold at count 8, release and READY at count 24 | rtl/wakeseq.sv, flow/wakeseq |
 
 ## 2 Pins
@@ -77,10 +78,10 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run` at commit e73e187. The
-dccii, captrim and holdsw are their extracted layouts (capacitance only) in
-every bench, and the other cells are schematics with the kit's junction areas
-and estimated wire loads. The hold and THD benches drive the analog part
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit d1d4bc1. The
+dccii, captrim, holdsw, biasgen, vcmref and lvshift are their extracted
+layouts (capacitance only) in every bench, and the buffer is a schematic with
+the kit's junction areas and estimated wire loads. The hold and THD benches drive the analog part
 with the sequencer's timing and leave the sequencer out (design notes Time
 step collapse on CLK edges and THD bench on the analog part), and the wake,
 tone, pd and supply-order benches run in stages, the whole macro where the
@@ -90,26 +91,26 @@ own, on power and wake in real use (signoff/apf.toml).
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
-| phase             | 85 to 95 deg       | 90.15 deg     | 92.51 deg     | 87.77 deg     | extracted cells  | yes |
-| magnitude, worst of 10 samples | at most 1.0 dB | 0.44 dB | 0.50 dB    | 0.50 dB       | extracted cells  | yes |
-| thd               | below -46 dB       | -59.3 dB      | -51.0 dB      | -59.3 dB      | extracted cells, analog part | yes |
-| active_current    | at most 400 uA     | 327.8 uA      |               |               | extracted cells  | yes |
-| powerdown_current | at most 1 uA       | 0.0054 uA     | 0.0008 uA     | 0.259 uA      | extracted cells  | yes |
-| wakeup, after 100 ms of power-down | at most 3 us | 2.663 us | 2.663 us   | 2.663 us      | extracted cells  | yes |
-| hold_droop, 85 C  | at most 50 mV      | 14.6 mV       | 17.0 mV       | 38.9 mV       | extracted cells, analog part | yes |
-| function_typ      | 85 to 95 deg       | 90.15 deg     |               |               | extracted cells  | yes |
-| function          | 85 to 95 deg       | 90.15 deg     | 92.47 deg     | 87.78 deg     | extracted cells  | yes |
-| stability         | at least 45 deg    | 56.8 deg      | 57.6 deg      | 55.7 deg      | extracted cells  | yes |
+| phase             | 85 to 95 deg       | 90.17 deg     | 92.55 deg     | 87.77 deg     | extracted cells  | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.37 dB | 0.43 dB    | 0.42 dB       | extracted cells  | yes |
+| thd               | below -46 dB       | -59.2 dB      | -50.9 dB      | -58.9 dB      | extracted cells, analog part | yes |
+| active_current    | at most 400 uA     | 325.1 uA      |               |               | extracted cells  | yes |
+| powerdown_current | at most 1 uA       | 0.0055 uA     | 0.0008 uA     | 0.259 uA      | extracted cells  | yes |
+| wakeup, after 100 ms of power-down | at most 3 us | 2.668 us | 2.668 us   | 2.663 us      | extracted cells  | yes |
+| hold_droop, 85 C  | at most 50 mV      | 14.9 mV       | 17.3 mV       | 38.7 mV       | extracted cells, analog part | yes |
+| function_typ      | 85 to 95 deg       | 90.16 deg     |               |               | extracted cells  | yes |
+| function          | 85 to 95 deg       | 90.16 deg     | 92.51 deg     | 87.78 deg     | extracted cells  | yes |
+| stability         | at least 45 deg    | 57.2 deg      | 58.0 deg      | 56.3 deg      | extracted cells  | yes |
 | logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
-| noise, stretch    | at most 45 nV/rtHz | 120.3 nV/rtHz |               |               | extracted cells  | no  |
-| offset, stretch   | sigma at most 5 mV | 10.5 mV, 30 samples |         |               | extracted cells  | no  |
+| noise, stretch    | at most 45 nV/rtHz | 120.2 nV/rtHz |               |               | extracted cells  | no  |
+| offset, stretch   | sigma at most 5 mV | 8.2 mV, 30 samples |         |               | extracted cells  | no  |
 | model_agreement   | at most 2 deg      | 0.07 deg      | 0.22 deg      | 0.11 deg      | model and extracted cells | yes |
 | flow_setup        | at least 0 ns      | 6.043 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_hold         | at least 0 ns      | 0.087 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
 | flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
-| supply_order_dvdd_absent | at most 1 uA | 0.0002 uA   | 0.0001 uA     | 0.0046 uA     | extracted cells  | yes |
+| supply_order_dvdd_absent | at most 1 uA | 0.0003 uA   | 0.0002 uA     | 0.0045 uA     | extracted cells  | yes |
 | supply_order_wakeup | at most 3 us     | 1.543 us      | 1.543 us      | 1.543 us      | extracted cells  | yes |
-| pd_clock_share    | -0.02 to 0.02 uA   | 0.0002 uA     | 0.0002 uA     | 0.0009 uA     | extracted cells  | yes |
+| pd_clock_share    | -0.02 to 0.02 uA   | 0.0003 uA     | 0.0002 uA     | 0.0008 uA     | extracted cells  | yes |
 | pd_fast           | at most 0.4 uA     |               |               | 0.259 uA      | extracted cells  | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
@@ -119,26 +120,29 @@ same run of `.ci/run`.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 92.10 to 92.68 deg | 109 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 87.30 to 87.95 deg | 127 mV   | yes |
-| fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 124 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 93.77 to 94.31 deg | 88 mV    | yes |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 85.63 to 86.33 deg | 104 mV   | yes |
+| slow          | ss, 3.0 V, -40 C, wcs                   | 92.59 to 92.93 deg | 103 mV   | yes |
+| fast          | ff, 3.6 V, 85 C, bcs                    | 87.81 to 88.22 deg | 129 mV   | yes |
+| fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 126 mV   | yes |
+| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 94.19 to 94.53 deg | 87 mV    | yes |
+| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.21 to 86.63 deg | 99 mV    | yes |
 
 The lead branch across R1 (design note Phase lead across R1) closed the
 window at rc_slow_hot, where every sample lay at 95.51 to 95.83 deg before
 it.
 
 Each drawn cell has a configuration of its own, in which it is extracted and
-the other cells are schematics. All three are clean in the kit's DRC and
+the other cells are schematics. All six are clean in the kit's DRC and
 match their schematics in LVS, and their rows from the same run are given
 below.
 
 | configuration | cell area                   | row        | tt        | slow      | fast      | layout               |
 |---------------|-----------------------------|------------|-----------|-----------|-----------|----------------------|
-| dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.30 deg | 87.66 deg | doc/dccii_layout.png |
-| captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.44 deg | 87.71 deg | doc/captrim_layout.png |
+| dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.31 deg | 87.67 deg | doc/dccii_layout.png |
+| captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.45 deg | 87.71 deg | doc/captrim_layout.png |
 | holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 14.3 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
+| biasgen       | 36.94 by 15.12 um           | phase      | 89.84 deg | 92.19 deg | 87.53 deg | doc/biasgen_layout.png |
+| vcmref        | 95.2 by 62.1 um             | phase      | 89.83 deg | 92.16 deg | 87.52 deg | doc/vcmref_layout.png |
+| lvshift       | 37.2 by 32.2 um             | AVDD current, DVDD absent | 0.0005 uA | 0.0002 uA | 0.0061 uA | doc/lvshift_layout.png |
 
 ## 4 Use
 
@@ -203,21 +207,30 @@ The configurations are listed below.
 | signoff/apf_phase.toml | models | the project's rows phase_samples and headroom at the trim's ends and the crossings |
 | signoff/captrim.toml   | analog | DRC, LVS and extraction of the drawn trim capacitor, and its locked phase row |
 | signoff/holdsw.toml    | analog | DRC, LVS and extraction of the drawn hold switch, and its locked hold-droop row at 85 C |
+| signoff/biasgen.toml   | analog | DRC, LVS and extraction of the drawn bias cell, and its locked phase row |
+| signoff/vcmref.toml    | analog | DRC, LVS and extraction of the drawn VCM reference, and its locked phase row |
+| signoff/lvshift.toml   | analog | DRC, LVS and extraction of the drawn level shifter, its locked DVDD-absent row and its layout fault |
 
-The run of `.ci/run` on a clean clone at commit e73e187 took 550 s of wall
-time on 8 cores and 53.7 CPU-minutes in all, and every configuration ended
+The run of `.ci/run` on a clean clone at commit d1d4bc1 took 807 s of wall
+time on 8 cores and 85.4 CPU-minutes in all, and every configuration ended
 SIGNOFF PASS, with the two stretch rows printed as missed. Each
 configuration's time is given below.
 
 | configuration | cores | wall time | CPU time   |
 |---------------|-------|-----------|------------|
-| apf           | 7     | 485 s     | 44.9 min   |
-| apf_phase     | 2     | 152 s     | 3.4 min    |
-| captrim       | 1     | 105 s     | 1.2 min    |
-| dccii         | 1     | 65 s      | 0.7 min    |
-| holdsw        | 1     | 161 s     | 2.1 min    |
+| apf           | 7     | 745 s     | 72.0 min   |
+| apf_phase     | 2     | 227 s     | 4.8 min    |
+| biasgen       | 1     | 78 s      | 0.7 min    |
+| captrim       | 1     | 142 s     | 1.4 min    |
+| dccii         | 1     | 90 s      | 0.8 min    |
+| holdsw        | 1     | 217 s     | 2.5 min    |
+| lvshift       | 1     | 111 s     | 1.1 min    |
+| vcmref        | 1     | 84 s      | 0.8 min    |
 
-The run on a clean clone at commit fc85581 took 590 s and 59.2
+With three cells drawn, the run at commit e73e187 took 550 s and 53.7
+CPU-minutes, apf 44.9 of them. With the bias cell, the VCM reference and
+the six level shifters extracted as well, apf's benches took 72.0
+CPU-minutes. Which of them costs most was not measured. The run on a clean clone at commit fc85581 took 590 s and 59.2
 CPU-minutes. The run at commit a4e0ce3 had taken 1389 s of wall time and 128.1
 CPU-minutes, apf 1321 s of it. The wake, tone, pd and supply-order benches
 now run the whole macro only while the sequencer acts (design note

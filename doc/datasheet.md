@@ -25,8 +25,10 @@ READY.
 Every figure in this datasheet names the run that made it and its source.
 "Extracted core" means the DCCII with R1 and R2 as drawn and extracted
 (capacitance only) with the other cells as schematics, "extracted cells"
-means the DCCII, the trim capacitor and the hold switch drawn and extracted
-with the other cells as schematics, "schematic" means every cell as a
+means every drawn cell extracted with the other cells as schematics (the
+DCCII, the trim capacitor and the hold switch up to commit e73e187, and the
+bias cell, the VCM reference and the level shifters as well from commit
+d1d4bc1; the output buffer is not drawn yet), "schematic" means every cell as a
 schematic with the kit's junction areas and estimated wire loads, and
 "model" means the Verilog-A model of section 6.
 
@@ -73,7 +75,7 @@ combine them as shown in the second table.
 The IN amplitude limit of 0.35 V peak holds -46 dB of THD at every corner.
 The table gives the THD bench (analog part with the sequencer's outputs
 held, extracted cells) at 0.3 V peak from the sign-off run of `.ci/run` at
-commit e73e187, and at the larger amplitudes from `signoff sim
+commit d1d4bc1, and at the larger amplitudes from `signoff sim
 signoff/apf.toml thd --corner CORNER --at peak=P`, run once each at commit
 b64edcf, before the VCM reference's filter, which the THD bench does not
 see at 1 MHz. At slow the peak of Z and OUT nears the buffer's headroom to AVDD
@@ -81,34 +83,34 @@ see at 1 MHz. At slow the peak of Z and OUT nears the buffer's headroom to AVDD
 
 | corner | 0.3 V peak | 0.35 V peak | 0.375 V peak | 0.4 V peak |
 |--------|------------|-------------|--------------|------------|
-| tt     | -59.3 dB   | -57.6 dB    | not run      | not run    |
-| slow   | -51.0 dB   | -50.1 dB    | -48.1 dB     | -44.5 dB   |
-| fast   | -59.3 dB   | -56.0 dB    | not run      | not run    |
+| tt     | -59.2 dB   | -57.6 dB    | not run      | not run    |
+| slow   | -50.9 dB   | -50.1 dB    | -48.1 dB     | -44.5 dB   |
+| fast   | -58.9 dB   | -56.0 dB    | not run      | not run    |
 
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit e73e187), with the DCCII, the trim capacitor and the hold switch
-extracted. Min and max are over the three corners, and typical is the tt
+(commit d1d4bc1), with every drawn cell extracted and the buffer as a
+schematic. Min and max are over the three corners, and typical is the tt
 corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
 |--------------------------------------------|---------|---------|---------|----------------|----------------|
-| lag at 1 MHz after trim                    | 87.77   | 90.15   | 92.51   | 85 to 95 deg   | extracted cells |
-| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.44 | 0.44 | 0.50 | 1.0 dB max  | extracted cells |
-| THD at 1 MHz, 0.3 V peak                   | -59.3   | -59.3   | -51.0   | -46 dB max     | extracted cells, analog part |
-| active supply current (AVDD, DVDD, IREF)   |         | 327.8   |         | 400 uA max at tt | extracted cells |
-| power-down current (AVDD, DVDD, IREF), CLK running | 0.0008 | 0.0054 | 0.259 | 1 uA max; 0.4 uA max at fast (own row) | extracted cells |
-| power-down current, CLK running less CLK stopped | 0.0002 | 0.0002 | 0.0009 | -0.02 to 0.02 uA (own row) | extracted cells |
-| AVDD current with DVDD at 0 and EN low     | 0.0001  | 0.0002  | 0.0046  | 1 uA max (own row) | extracted cells |
-| wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.663 | 2.663 | 2.663 | 3 us max | extracted cells |
+| lag at 1 MHz after trim                    | 87.77   | 90.17   | 92.55   | 85 to 95 deg   | extracted cells |
+| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.37 | 0.37 | 0.43 | 1.0 dB max  | extracted cells |
+| THD at 1 MHz, 0.3 V peak                   | -59.2   | -59.2   | -50.9   | -46 dB max     | extracted cells, analog part |
+| active supply current (AVDD, DVDD, IREF)   |         | 325.1   |         | 400 uA max at tt | extracted cells |
+| power-down current (AVDD, DVDD, IREF), CLK running | 0.0008 | 0.0055 | 0.259 | 1 uA max; 0.4 uA max at fast (own row) | extracted cells |
+| power-down current, CLK running less CLK stopped | 0.0002 | 0.0003 | 0.0008 | -0.02 to 0.02 uA (own row) | extracted cells |
+| AVDD current with DVDD at 0 and EN low     | 0.0002  | 0.0003  | 0.0045  | 1 uA max (own row) | extracted cells |
+| wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.663 | 2.668 | 2.668 | 3 us max | extracted cells |
 | EN to READY after DVDD came up late        | 1.543   | 1.543   | 1.543   | 3 us max (own row) | extracted cells |
-| hold droop over 100 ms at 85 C             | 14.6    | 14.6    | 38.9    | 50 mV max      | extracted cells, analog part |
-| lag of the whole macro with the sequencer  | 87.78   | 90.15   | 92.47   | 85 to 95 deg   | extracted cells |
-| least phase margin of the feedback loops   | 55.7    | 56.8    | 57.6    | 45 deg min     | extracted cells |
+| hold droop over 100 ms at 85 C             | 14.9    | 14.9    | 38.7    | 50 mV max      | extracted cells, analog part |
+| lag of the whole macro with the sequencer  | 87.78   | 90.16   | 92.51   | 85 to 95 deg   | extracted cells |
+| least phase margin of the feedback loops   | 56.3    | 57.2    | 58.0    | 45 deg min     | extracted cells |
 | model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.22    | 2 deg max      | model and extracted cells |
-| input-referred noise at 1 MHz              |         | 120.3   |         | 45 nV/rtHz (stretch) | extracted cells |
-| output offset, sigma of 30 samples         |         | 10.5    |         | 5 mV (stretch) | extracted cells |
+| input-referred noise at 1 MHz              |         | 120.2   |         | 45 nV/rtHz (stretch) | extracted cells |
+| output offset, sigma of 30 samples         |         | 8.2     |         | 5 mV (stretch) | extracted cells |
 
 Figures are in the units of the limit beside them. The two stretch rows are
 not met (section 4.2). The model row comes from the model bench of section 6.
@@ -142,14 +144,14 @@ signoff/apf_phase.toml by `.ci/run` (commit bbb08c4) and, for tt, from
 The phase of five mismatch samples at the trim's ends and at the crossings of
 passives against temperature is judged by the project's own row
 phase_samples, and every sample is met (sign-off run of
-signoff/apf_phase.toml by `.ci/run`, commit e73e187, extracted cells).
+signoff/apf_phase.toml by `.ci/run`, commit d1d4bc1, extracted cells).
 
 | corner                   | five samples after trim |
 |--------------------------|-------------------------|
-| ss, 3.0 V, -40 C, wcs    | 92.10 to 92.68 deg      |
-| ff, 3.6 V, 85 C, bcs     | 87.30 to 87.95 deg      |
-| ss, 3.0 V, 85 C, wcs     | 93.77 to 94.31 deg      |
-| ff, 3.6 V, -40 C, bcs    | 85.63 to 86.33 deg      |
+| ss, 3.0 V, -40 C, wcs    | 92.59 to 92.93 deg      |
+| ff, 3.6 V, 85 C, bcs     | 87.81 to 88.22 deg      |
+| ss, 3.0 V, 85 C, wcs     | 94.19 to 94.53 deg      |
+| ff, 3.6 V, -40 C, bcs    | 86.21 to 86.63 deg      |
 
 The trim saturates at code 0 on slow passives and at code 7 on fast ones, so
 these corners take mismatch untrimmed. The lead branch across R1 takes out
@@ -338,8 +340,8 @@ stays low whether CLK runs or not, and OUT is held at VSS. The timing with a
 |-----------------------------------------|-------------------------|---------------------|
 | en_core high, bias and core on          | 0.5 to 2 CLK periods    | sequencer RTL       |
 | hold switch closed (count 8)            | 0.53 to 0.63 us         | sequencer RTL       |
-| OUT released, READY high (count 24)     | 1.543 to 1.544 us (1.531 to 1.625 us over the phase of EN to CLK) | pd bench at each corner, sign-off run at commit e73e187, extracted cells; sequencer RTL |
-| OUT tone within 0.2 dB and 3 deg, after 100 ms of power-down | 2.663 to 2.664 us | wake bench at each corner, same run, extracted cells |
+| OUT released, READY high (count 24)     | 1.543 to 1.544 us (1.531 to 1.625 us over the phase of EN to CLK) | pd bench at each corner, sign-off run at commit d1d4bc1, extracted cells; sequencer RTL |
+| OUT tone within 0.2 dB and 3 deg, after 100 ms of power-down | 2.663 to 2.668 us | wake bench at each corner, same run, extracted cells |
 | power-down after EN falls               | immediate, asynchronous | sequencer RTL       |
 
 When EN rises while CLK is high, the rest of that CLK pulse reaches the
@@ -351,7 +353,7 @@ The sequencer is placed and routed by the stock OpenROAD flow on the kit's
 standard cells (flow/wakeseq), and every whole-macro bench simulates its
 routed netlist with the wire capacitance that OpenROAD extracts. Its timing
 after routing is given below (flow bench of the sign-off run at commit
-e73e187, parasitics extracted by OpenROAD with a 5 % derate; the worst over
+d1d4bc1, parasitics extracted by OpenROAD with a 5 % derate; the worst over
 its slow, 1.08 V, 125 C and fast, 1.32 V, -40 C Liberty corners).
 
 | figure                         | worst       | limit    |
@@ -376,14 +378,14 @@ clock periods of a transient of the whole macro with the extracted cells.
 
 | state                                         | tt        | slow      | fast      | source |
 |-----------------------------------------------|-----------|-----------|-----------|--------|
-| AVDD up, DVDD at 0, EN low: AVDD              | 0.17 nA   | 0.10 nA   | 4.61 nA   | supply-order bench, sign-off run at commit e73e187 |
+| AVDD up, DVDD at 0, EN low: AVDD              | 0.29 nA   | 0.20 nA   | 4.47 nA   | supply-order bench, sign-off run at commit d1d4bc1 |
 | DVDD up, AVDD at 0, EN low: DVDD              | 4.84 nA   | not run   | not run   | supply-order bench with DVDD first, `signoff sim signoff/apf.toml supply_order_dvdd_first --corner tt` at commit b64edcf |
-| both up, power-down, CLK running: all         | 5.43 nA   | 0.77 nA   | 259.5 nA  | pd bench, sign-off run at commit e73e187 |
-| of which DVDD                                 | 4.67 nA   | 0.31 nA   | 253.5 nA  | same |
-| both up, power-down, CLK stopped: all         | 5.23 nA   | 0.54 nA   | 258.6 nA  | same |
+| both up, power-down, CLK running: all         | 5.51 nA   | 0.82 nA   | 259.2 nA  | pd bench, sign-off run at commit d1d4bc1 |
+| of which DVDD                                 | 4.72 nA   | 0.26 nA   | 253.4 nA  | same |
+| both up, power-down, CLK stopped: all         | 5.23 nA   | 0.55 nA   | 258.4 nA  | same |
 | of which DVDD                                 | 4.77 nA   | 0.30 nA   | 253.3 nA  | same |
-| active, after READY: all                      | 327.8 uA  |           |           | supply bench, same run |
-| of which DVDD                                 | 5.4 nA    |           |           | same |
+| active, after READY: all                      | 325.1 uA  |           |           | supply bench, same run |
+| of which DVDD                                 | 5.5 nA    |           |           | same |
 
 The power-down current moves by at most 0.9 nA between CLK running and
 stopped at any corner, so it does not depend on the clock's frequency or
@@ -403,7 +405,7 @@ that IREF is present.
 
 ### 7.3 Long sleeps
 
-The hold switch keeps the capacitor node within 14.6 to 38.9 mV over
+The hold switch keeps the capacitor node within 14.9 to 38.7 mV over
 100 ms of power-down at 85 C (hold bench of the same run, extracted cells),
 so the section needs no recharge of C on waking. The rest of the analog
 part drifts: after 100 ms of power-down VCM, IN, XN and CAP have fallen as
@@ -412,13 +414,13 @@ sleep). The wake-up figures of section 4 are taken from that state.
 
 | node after 100 ms of power-down | tt      | slow    | fast    |
 |---------------------------------|---------|---------|---------|
-| VCM and IN                      | 1.472 V | 1.396 V | 0.525 V |
-| XN and CAP                      | 1.510 V | 1.416 V | 0.683 V |
-| capacitor node                  | 1.846 V | 1.695 V | 1.999 V |
+| VCM and IN                      | 1.455 V | 1.389 V | 0.502 V |
+| XN and CAP                      | 1.494 V | 1.409 V | 0.662 V |
+| capacitor node                  | 1.846 V | 1.691 V | 1.999 V |
 
 When EN falls, the hold switch opens while the core turns off, and the
-capacitor node takes a capture step: 1.13 to 1.51 mV at code 3 and 1.53 to
-1.94 mV at code 0 over the three corners at 85 C (hold bench of the same
+capacitor node takes a capture step: 1.44 to 1.73 mV at code 3 and 1.87 to
+2.19 mV at code 0 over the three corners at 85 C (hold bench of the same
 run, the node 1 us after EN falls against its value as EN falls). The hold
 bench's droop is taken from the value as EN falls, so it counts the step,
 and the step lies within the hold budget of 50 mV at every corner.
@@ -461,12 +463,13 @@ model ranks the levers, and the ac bench judges the ripple.
 
 ## 9 Layout
 
-The core (the DCCII with R1 and R2), the trim capacitor and the hold switch
-are drawn by layout/dccii.tcl, layout/captrim.tcl and layout/holdsw.tcl from
-the kit's device generators. Each is clean in the kit's DRC and matches its
-schematic in LVS in its own configuration (signoff/dccii.toml,
-signoff/captrim.toml, signoff/holdsw.toml), and every bench simulates the
-three extracted (capacitance only).
+The core (the DCCII with R1 and R2), the trim capacitor, the hold switch,
+the bias cell, the VCM reference and the level shifter are drawn by the
+scripts of layout/ from the kit's device generators. Each is clean in the
+kit's DRC and matches its schematic in LVS in its own configuration
+(signoff/CELL.toml), and every bench simulates the six extracted
+(capacitance only). The output buffer is still a schematic with its
+estimated wire loads.
 
 The core covers 108.4 by 139.2 um. R1 and R2 are five equal
 rppd units in one row (R2 R2 R1 R2 R2) with dummies, the copy pairs are placed
@@ -495,3 +498,29 @@ diffusions, so that the node's junctions are the smaller, and the substrate
 and n-well ties along the VSS edge.
 
 ![Drawn hold switch](holdsw_layout.png)
+
+The bias cell covers 36.94 by 15.12 um. Its NMOS devices form one row over
+the substrate tie and its PMOS devices one row in a single n-well, with the
+bias lines in Metal3 between them. The IREF diode and its copies are
+interdigitated from 2u/2u units (D M0 M1 M3 M1 M0 D) and the PMOS diode and
+its copy from 4u/2u units (D M2 M4 M2 D), with dummies at both ends
+(design note Layout of the bias cell).
+
+![Drawn bias cell](biasgen_layout.png)
+
+The VCM reference covers 95.2 by 62.1 um. Its string and the 45 units of
+the tap filter are 0.5 by 32 um rhigh units in one row with dummies, and
+the replica diode MD2 and the follower MF each sit in an isolated p-well
+tied to its source, beside the mirror MD1 and MS. The drawn cell adds
+282.9 fF of wiring, mostly at the filter's heads (design note Layout of the VCM
+reference).
+
+![Drawn VCM reference](vcmref_layout.png)
+
+The level shifter covers 37.2 by 32.2 um. Its NMOS and PMOS rows are
+mirrored about one axis, with MP1 against MP2, MN1 against MN2 and the two
+boost pairs against each other, and MK on the axis. The thin-oxide input
+inverter stands apart in its own DVDD n-well (design note Layout of the level
+shifter).
+
+![Drawn level shifter](lvshift_layout.png)

@@ -150,8 +150,9 @@ pull-ups. Neither was built or simulated.
 
 ## 6 Not run
 
-- The cell is not drawn, so every figure is of the schematic with its
-  estimated 10 fF wire loads CW1 and CW2.
+- Every figure above is of the schematic with its estimated 10 fF wire
+  loads CW1 and CW2. The cell has been drawn since (design note Layout of
+  the level shifter), and the estimates have left the schematic.
 - No mismatch run was made.
 - Of the row benches, only pd and hold were run, at tt alone.
 - The loads of the trim shifters were not put in the bench. A hand run with

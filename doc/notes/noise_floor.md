@@ -150,7 +150,8 @@ noise was 115.2 nV/rtHz. The room at that crossing (38 mV) allows about
 ## 6 Where it stands
 
 The best figure kept is 120.33 nV/rtHz at tt on the extracted cells
-(attempt 1). The target of 100 nV/rtHz is missed. Attempts 2 and 3 show
+(attempt 1), and 120.15 nV/rtHz once the bias cell, the VCM reference and
+the level shifters were drawn as well (sign-off run at commit d1d4bc1). The target of 100 nV/rtHz is missed. Attempts 2 and 3 show
 that the sinks' noise can be taken out only with a new compensation of the
 XP loop and the buffer's loop, and attempt 4 that the sources at Z have no
 headroom left at the hot slow crossing. The stretch row stays in

@@ -5,7 +5,11 @@
 The offset row reads a sigma of 10.09 mV over 30 samples at tt against a
 stretch limit of 5 mV and a target of 8 mV (sign-off run of signoff/apf.toml
 by `.ci/run` at commit fc85581, extracted cells), and 10.50 mV once the VCM
-filter's devices had moved the fixed seeds' draws (commit e73e187). The
+filter's devices had moved the fixed seeds' draws (commit e73e187). With
+the bias cell, the VCM reference and the level shifters extracted as well,
+whose fingers draw numbers of their own, it reads 8.18 mV (commit d1d4bc1).
+The sigma of 30 samples carries about 13 % of its own, so these moves are
+within it. The
 offset_pairs bench puts 44.0 % of the variance in the follower sinks MI2N
 and MI2P and 43.8 % in the four copies with their cascodes at commit
 fc85581 (design note Offset by matched group), and 33.0 % and 51.6 % at

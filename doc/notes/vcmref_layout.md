@@ -28,11 +28,13 @@ and the n-well ring has its tap along the bottom edge on the AVDD bus.
 
 All resistors are rhigh units of 0.5 by 32 um in one row of 52. The string
 is placed as dummy, RT, RT, RB, RB, dummy, so both halves see the same
-neighbours. The 45 units of the tap filter (RF0 to RF3, 1440 um in all)
-follow as one serpentine joined in Metal1 at alternate heads, and a last
-dummy closes the row. The filter's inner nodes have no other load, so LVS
-merges RF0 to RF3 and the layout's 45 units into one series resistor of the
-same length. The generator's guard ring around the row is the VSS tie of the
+neighbours. The 45 units of the tap filter (1440 um in all) follow as one serpentine
+joined in Metal1 at alternate heads, and a last dummy closes the row. The
+first cut matched the schematic's four 360 um units (RF0 to RF3) only
+because LVS merges series resistors, and the noise_devices and offset_pairs
+benches, which match the extracted units to schematic devices one by one,
+then failed. The schematic now draws the string as RT0, RT1, RB0 and RB1 and
+the filter as RF0 to RF44, the layout's own units (commit d1d4bc1). The generator's guard ring around the row is the VSS tie of the
 resistors and is tied to the substrate strip in Metal4. CD (36 um) and CF
 (20 um) have their Metal5 bottom plates on the resistor ring and their top
 plates reached in TopMetal1 from the left.
