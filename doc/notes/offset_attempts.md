@@ -8,8 +8,7 @@ by `.ci/run` at commit fc85581, extracted cells), and 10.50 mV once the VCM
 filter's devices had moved the fixed seeds' draws (commit e73e187). With
 the bias cell, the VCM reference and the level shifters extracted as well,
 whose fingers draw numbers of their own, it reads 8.18 mV (commit d1d4bc1).
-The sigma of 30 samples carries about 13 % of its own, so these moves are
-within it. The
+The sigma of 30 samples carries about 13 % of its own (one sigma). The
 offset_pairs bench puts 44.0 % of the variance in the follower sinks MI2N
 and MI2P and 43.8 % in the four copies with their cascodes at commit
 fc85581 (design note Offset by matched group), and 33.0 % and 51.6 % at
