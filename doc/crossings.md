@@ -48,3 +48,25 @@ Three cases failed at first in earlier rounds and were mended.
 | op, Y at 1.8 V | rc_slow_hot | -28.9 mV, the X-source cascodes out of saturation | VCP diode 1.5u/2u (design note Headroom of the X sources at slow and hot) | row headroom of signoff/apf_phase.toml at five corners |
 | pd | rc_fast_cold | 'Timestep too small' on the gate of the bench's IREF mirror | the bench mirror's gate decoupled by 1 pF | pd row at every corner |
 | trim, phase after trim | rc_slow_hot | 95.52 to 95.86 deg, above 95 deg | the lead branch across R1 (design note Phase lead across R1) | row phase_samples |
+
+## 3 Loop margins with the bias cell, the VCM reference and the level shifters drawn
+
+Before the buffer is drawn, every loop of the stab bench must keep at least
+50 deg at tt, slow, fast and both crossings of passives against
+temperature. The table gives the stab bench with the dccii, captrim,
+holdsw, biasgen, vcmref and lvshift extracted, from the sign-off run of
+signoff/apf.toml at commit d1d4bc1 (tt, slow, fast) and from `signoff sim
+signoff/apf_phase.toml stab --corner CORNER` at commit 58a4559 for the
+crossings.
+
+| loop           | tt       | slow     | fast     | rc_slow_hot | rc_fast_cold |
+|----------------|----------|----------|----------|-------------|--------------|
+| XN stage       | 60.9 deg | 63.2 deg | 59.4 deg | 61.9 deg    | 60.3 deg     |
+| XP stage       | 58.3 deg | 58.0 deg | 56.8 deg | 61.1 deg    | 53.7 deg     |
+| Z to XP        | 83.3 deg | 90.1 deg | 80.6 deg | 84.7 deg    | 83.0 deg     |
+| buffer         | 57.2 deg | 61.1 deg | 56.3 deg | 58.8 deg    | 55.6 deg     |
+
+The least is the XP loop at rc_fast_cold, 53.7 deg. The followers' wells,
+which the capacitance-only extraction leaves out, took 2.2 to 2.9 deg from
+that loop in their one estimate (design note Phase lead across R1, section
+5), which would leave about 51 deg. That estimate was not run again here.
