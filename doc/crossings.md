@@ -56,7 +56,7 @@ Before the buffer is drawn, every loop of the stab bench must keep at least
 temperature. The table gives the stab bench with the dccii, captrim,
 holdsw, biasgen, vcmref and lvshift extracted, from the sign-off run of
 signoff/apf.toml at commit d1d4bc1 (tt, slow, fast) and from `signoff sim
-signoff/apf_phase.toml stab --corner CORNER` at commit 58a4559 for the
+signoff/apf_phase.toml stab --corner CORNER` at commit d0a2f1a for the
 crossings.
 
 | loop           | tt       | slow     | fast     | rc_slow_hot | rc_fast_cold |
