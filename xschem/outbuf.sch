@@ -28,8 +28,7 @@ N 20 -340 20 -310 {lab=TOPBIAS}
 N -60 -340 20 -340 {lab=TOPBIAS}
 N -60 -400 -60 -340 {lab=TOPBIAS}
 N -60 -400 -20 -400 {lab=TOPBIAS}
-N 20 -340 140 -340 {lab=TOPBIAS}
-N 140 -340 200 -340 {lab=TOPBIAS}
+N 20 -340 200 -340 {lab=TOPBIAS}
 N 200 -340 200 -400 {lab=TOPBIAS}
 N 200 -400 280 -400 {lab=TOPBIAS}
 C {lab_pin.sym} -60 -340 0 0 {name=l29 lab=TOPBIAS}
@@ -51,11 +50,9 @@ T {follower and mirror} 260 -500 0 0 0.3 0.3 {}
 N 320 -370 320 -320 {lab=OUT}
 N 320 -320 320 -270 {lab=OUT}
 N 320 -320 620 -320 {lab=OUT}
-N 620 -320 740 -320 {lab=OUT}
-N 740 -320 860 -320 {lab=OUT}
+N 620 -320 860 -320 {lab=OUT}
 N 620 -320 620 -70 {lab=OUT}
-N 160 -240 220 -240 {lab=Z}
-N 220 -240 280 -240 {lab=Z}
+N 160 -240 280 -240 {lab=Z}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -240 0 0 {name=MFOLLOW l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -240 0 1 {name=l4 lab=OUT}
 N 320 -210 320 -195 {lab=SENSE}
@@ -69,8 +66,7 @@ N 240 -95 240 -40 {lab=MIRROR}
 N 240 -40 280 -40 {lab=MIRROR}
 N 120 -95 240 -95 {lab=MIRROR}
 N 120 -95 120 30 {lab=MIRROR}
-N 320 -95 440 -95 {lab=MIRROR}
-N 440 -95 500 -95 {lab=MIRROR}
+N 320 -95 500 -95 {lab=MIRROR}
 N 500 -95 500 -40 {lab=MIRROR}
 N 500 -40 580 -40 {lab=MIRROR}
 C {lab_pin.sym} 120 -20 0 1 {name=l6 lab=MIRROR}
@@ -110,15 +106,6 @@ C {lab_pin.sym} 980 -160 0 0 {name=l48 lab=RELH}
 C {lab_pin.sym} 1020 -130 0 1 {name=l49 lab=TOPBIAS}
 C {lab_pin.sym} 1020 -160 0 1 {name=l50 lab=AVDD}
 
-C {capa.sym} 220 -210 0 0 {name=CW1 value=10f}
-C {lab_pin.sym} 220 -180 0 1 {name=l52 lab=VSS}
-C {capa.sym} 740 -290 0 0 {name=CW2 value=30f}
-C {lab_pin.sym} 740 -260 0 1 {name=l54 lab=VSS}
-C {capa.sym} 440 -65 0 0 {name=CW3 value=10f}
-C {lab_pin.sym} 440 -35 0 1 {name=l56 lab=VSS}
-C {capa.sym} 140 -310 0 0 {name=CW4 value=10f}
-C {lab_pin.sym} 140 -280 0 1 {name=l58 lab=VSS}
-
 T {device notes} -700 320 0 0 0.3 0.3 {}
 T {MFOLLOW} -700 360 0 0 0.2 0.2 {}
 T {moderate inversion at 35 uA, so VSG stays low and MTOP keeps 0.25 V at slow; well on OUT} -560 360 0 0 0.2 0.2 {}
@@ -146,6 +133,3 @@ T {MCLAMPM} -700 624 0 0 0.2 0.2 {}
 T {minimum clamp, keeps MSHUNT off} -560 624 0 0 0.2 0.2 {}
 T {MCLAMPT} -700 648 0 0 0.2 0.2 {}
 T {minimum clamp, keeps MTOP off} -560 648 0 0 0.2 0.2 {}
-T {CW1 to CW4} -700 672 0 0 0.2 0.2 {}
-T {wire estimates} -560 672 0 0 0.2 0.2 {}
-T {Z from the core, OUT to the pin} -560 696 0 0 0.2 0.2 {}
