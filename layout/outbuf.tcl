@@ -101,8 +101,8 @@ proc route {trunks} {
 # ---------------------------------------------------------------- floorplan
 # NMOS row over its substrate tap, PMOS row over its well taps, and four
 # channels under, between and over them. The follower stands in its own
-# well at the right, over the shunt, its diode and RBREAK, so that the
-# shunt loop stays within a few microns.
+# well at the right, over the shunt and RBREAK, to keep the shunt loop
+# short.
 set yN       6.5
 set yP      18.5
 set pitch    0.8
@@ -160,7 +160,9 @@ proc place_row {row gap left y0} {
 set xEndN [place_row $rowN $gap $xStart $yN]
 set xEndP [place_row $rowP $gap $xStart $yP]
 
-# RBREAK beside the shunt, its heads reached on M2
+# RBREAK beside the shunt. It stands 3.2 um clear of the row, because at
+# 2.2 um its ring came 0.27 um from the thick-oxide marker that Magic
+# derives over the tie strip (TGO.b).
 set xRes  [expr {$xEndN + 3.2}]
 set ycRes [expr {$yN + 2.1}]
 place RBREAK [device rppd w 1.0 l 4.0 nx 1 bar 0] $xRes $ycRes
@@ -277,7 +279,7 @@ tag VBN   metal3 [dict get $mos MFEED x] [track_y gates_n VBN]
 tag RELH  metal3 [dict get $mos MFEEDSW x] [track_y gates_n RELH]
 tag RELHB metal3 [dict get $mos MCLAMPM x] [track_y gates_n RELHB]
 
-# Unused bias pins of the schematic, kept on short M3 stubs at the left.
+# unused bias pins on stubs
 set yStub [expr {$yN - 2.0}]
 foreach net {VCN VBP VCP} {
     horizontal metal3 0.5 1.5 $yStub
