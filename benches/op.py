@@ -11,14 +11,33 @@ SIDES = (("low", -decks.INPUT_PEAK), ("mid", 0.0), ("high", decks.INPUT_PEAK))
 
 
 def buffer_devices(text):
-    """The buffer's current source (drain OUT, source AVDD) and its follower
-    (gate Z, source OUT), found by their nets."""
+    """The buffer's current source (between OUT and AVDD) and its follower
+    (gate Z, OUT on one side), found by their nets, each as a list of its
+    fingers. An extracted cell gives several fingers, some with drain and
+    source swapped."""
     found = margins.devices(text, "outbuf")
-    top = [device for device in found if device[2].upper() == "OUT" and device[4].upper() == "AVDD"]
-    follower = [device for device in found if device[3].upper() == "Z" and device[4].upper() == "OUT"]
-    if len(top) != 1 or len(follower) != 1:
-        raise margins.MarginError(f"outbuf: {len(top)} current sources on OUT and {len(follower)} followers of Z")
-    return {"buffer_top": top[0], "buffer_follower": follower[0]}
+    groups = {
+        "buffer_top": [device for device in found
+                       if {device[2].upper(), device[4].upper()} == {"OUT", "AVDD"}],
+        "buffer_follower": [device for device in found
+                            if device[3].upper() == "Z" and "OUT" in (device[2].upper(), device[4].upper())],
+    }
+    for name, group in groups.items():
+        if not group:
+            raise margins.MarginError(f"outbuf: no device for {name}")
+        if len({(device[1], device[3].upper()) for device in group}) != 1:
+            raise margins.MarginError(f"outbuf: the fingers of {name} differ in model or gate")
+    return groups
+
+
+def least_by_name(names, values):
+    """The least value under each name, for fingers that share one."""
+    if not names or len(names) != len(values):
+        raise margins.MarginError("names and margins differ in number or are empty")
+    least = {}
+    for name, value in zip(names, values):
+        least[name] = min(value, least.get(name, value))
+    return least
 
 
 def run(settings, core, buffer, side, offset):
@@ -45,16 +64,17 @@ op
 """
     deck += "\n".join(margins.probe_lines(core, "xdut")) + "\n"
     deck += "".join(f'echo "m_{index} = $&m_{index}" >> FIGURES\n' for index in range(len(core)))
-    names = list(buffer)
+    fingers = [(name, device) for name, group in buffer.items() for device in group]
     deck += "\n".join(line.replace("let m_", "let b_")
-                      for line in margins.probe_lines([buffer[name] for name in names], "xbuf")) + "\n"
-    deck += "".join(f'echo "b_{index} = $&b_{index}" >> FIGURES\n' for index in range(len(names)))
+                      for line in margins.probe_lines([device for _name, device in fingers], "xbuf")) + "\n"
+    deck += "".join(f'echo "b_{index} = $&b_{index}" >> FIGURES\n' for index in range(len(fingers)))
     for node in ("z", "out", "in"):
         deck += f'let {node}_v = v({node})\necho "{node}_v = $&{node}_v" >> FIGURES\n'
     deck += 'let avdd_v = v(avdd)\necho "avdd_v = $&avdd_v" >> FIGURES\n.endc\n.end\n'
     figures = spice.run(deck, settings["dir"], f"op_{side}")
     core_margins = [spice.need(figures, f"m_{index}", "op") for index in range(len(core))]
-    buffer_margins = {name: spice.need(figures, f"b_{index}", "op") for index, name in enumerate(names)}
+    buffer_margins = least_by_name([name for name, _device in fingers],
+                                   [spice.need(figures, f"b_{index}", "op") for index in range(len(fingers))])
     nodes = {node: spice.need(figures, f"{node}_v", "op") for node in ("z", "out", "in", "avdd")}
     return core_margins, buffer_margins, nodes
 
