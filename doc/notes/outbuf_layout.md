@@ -171,16 +171,48 @@ commit 8e4c2b0 is compared below with the same bench run with `--schematic`
 
 The current stays within the 70 uA of the buffer's budget.
 
-## 6 Not run
+## 6 Margins and the phase samples
 
-- signoff/apf.toml and signoff/apf_phase.toml were not run in full with the
-  buffer extracted. Only the trim, stab and outbuf_hd2 benches were run, and
-  outbuf_hd2 at tt only.
+The first run of `signoff run -j 1 signoff/apf_phase.toml` with the buffer
+extracted (commit 97e6892) failed the headroom row with no value at every
+corner. The op bench found the buffer's top source and follower by their
+nets and required exactly one device of each, which the schematic has. The
+extracted cell gives XMTOP as 23 fingers and XMFOLLOW as 8, and Magic writes
+about half of them with drain and source swapped, so the bench stopped with
+"12 current sources on OUT and 4 followers of Z". benches/op.py now takes
+every finger between OUT and AVDD as the top source and every finger with
+its gate on Z and one side on OUT as the follower, and reports the least
+margin of each group (tests/test_op_buffer.py).
+
+`signoff run -j 2 signoff/apf_phase.toml` at commit 416495c, with every drawn
+cell extracted, then ended SIGNOFF PASS. Its figures are listed below beside
+those of the datasheet's run at commit d1d4bc1, where the buffer was a
+schematic with its estimates. The buffer margin of the tt row is from
+`signoff sim signoff/apf.toml op --corner tt` at the same commit.
+
+| corner       | phase_samples       | same, buffer schematic | headroom  | buffer margin |
+|--------------|---------------------|------------------------|-----------|---------------|
+| tt           | not sampled         | not sampled            | 117.3 mV  | 262.8 mV      |
+| slow         | 92.48 to 92.81 deg  | 92.59 to 92.93 deg     | 103.4 mV  | 30.4 mV       |
+| fast         | 87.70 to 88.10 deg  | 87.81 to 88.22 deg     | 129.4 mV  | 499.5 mV      |
+| fast_low     | not sampled         | not sampled            | 126.2 mV  | 199.3 mV      |
+| rc_slow_hot  | 94.06 to 94.40 deg  | 94.19 to 94.53 deg     | 87.1 mV   | 72.6 mV       |
+| rc_fast_cold | 86.11 to 86.52 deg  | 86.21 to 86.63 deg     | 98.7 mV   | 460.6 mV      |
+
+Every sample moved down by about 0.1 deg, as at tt in section 5. The buffer
+margins are within 5 mV of the datasheet's table of the output level.
+
+## 7 Not run
+
+- signoff/apf.toml was not run in full with the buffer extracted. Of its
+  benches, stab was run at tt, slow and fast, and trim, outbuf_hd2, supply
+  and op at tt only. The supply bench at commit
+  8e4c2b0 gives 325.1 uA of active current at tt (at most 400 uA).
 - The tripled-estimate run was made at tt only.
-- Magic's full DRC style, a resistance extraction and a mismatch run were
-  not made.
+- Magic's full DRC style, a resistance extraction and a mismatch run of the
+  buffer's own devices were not made.
 
-## 7 Proposed text
+## 8 Proposed text
 
 For section 9 of the datasheet: "The output buffer covers 42.34 by 25.2 um.
 The follower stands in its own n-well tied to OUT at the right end of the
