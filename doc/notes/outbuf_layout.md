@@ -208,6 +208,10 @@ margins are within 5 mV of the datasheet's table of the output level.
   benches, stab was run at tt, slow and fast, and trim, outbuf_hd2, supply
   and op at tt only. The supply bench at commit
   8e4c2b0 gives 325.1 uA of active current at tt (at most 400 uA).
+- `signoff sim signoff/apf.toml noise_devices --corner tt` at commit
+  5ca7dd8 gives 114.78 nV/rtHz at OUT, 1.10 % of it from the buffer. The
+  mismatch bench offset_pairs was run with 2 samples only, to see that it
+  groups the extracted buffer's fingers, and its figures are not given.
 - The tripled-estimate run was made at tt only.
 - Magic's full DRC style, a resistance extraction and a mismatch run of the
   buffer's own devices were not made.
