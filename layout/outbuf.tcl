@@ -101,8 +101,8 @@ proc route {trunks} {
 # ---------------------------------------------------------------- floorplan
 # NMOS row over its substrate tap, PMOS row over its well taps, and four
 # channels under, between and over them. The follower stands in its own
-# well at the right, over the shunt and RBREAK, to keep the shunt loop
-# short.
+# well at the right, beside the shunt and over RBREAK, to keep the shunt
+# loop short.
 set yN       6.5
 set yP      18.5
 set pitch    0.8
@@ -172,7 +172,7 @@ foreach y [list $yHeadTop $yHeadBottom] {
     rect metal2 [expr {$xRes-0.15}] [expr {$y-0.3}] [expr {$xRes+0.15}] [expr {$y+0.3}]
 }
 
-# follower centred over the shunt and RBREAK, clear of the AVDD well
+# follower over RBREAK, clear of the AVDD well
 set widthFollow [expr {8*(0.45 + 0.38) + 0.3}]
 set xFollow [expr {max(([dict get $mos MSHUNT x] + $xRes)/2.0, \
     $xEndP + 1.2 + $wellGap + 1.2 + $widthFollow/2.0)}]

@@ -16,7 +16,7 @@ of each row is given in the following table, from the left.
 | PMOS | XMCLAMPT, XMTOPDIODE, XMTOP (23 fingers), then XMFOLLOW (8 fingers) in its own well |
 | NMOS | XMFEEDSW, XMFEED, XMSINKSW, XMSINK (4 fingers), XMCLAMPM, XMPULL, XMDIODE, XMSHUNT (4 fingers), then RBREAK |
 
-XMFOLLOW sits over the right half of XMSHUNT and over RBREAK, so that the
+XMFOLLOW sits just right of XMSHUNT and over RBREAK, so that the
 shunt loop (SENSE, RBREAK, MIRROR, XMSHUNT and back to OUT) closes within
 the right third of the cell. The SENSE track runs only under the follower,
 RBREAK's upper head rises straight to it, and the OUT and MIRROR trunks stand
@@ -220,8 +220,8 @@ margins are within 5 mV of the datasheet's table of the output level.
 
 For section 9 of the datasheet: "The output buffer covers 42.34 by 25.2 um.
 The follower stands in its own n-well tied to OUT at the right end of the
-PMOS row, over the shunt device and RBREAK, so that the shunt loop stays
-short, and the 23 fingers of the top source fill the AVDD well beside it.
+PMOS row, over RBREAK and beside the shunt device, so that the shunt loop
+stays short. The 23 fingers of the top source fill the AVDD well to its left.
 Every bench simulates the buffer extracted."
 
 For the configuration table of the README:
