@@ -425,10 +425,12 @@ assembly of the top cell.
        DVDD absent. Each was run once with its wire estimates tripled: the
        phase at tt did not move in the fourth decimal for biasgen and
        vcmref, and lvshift's current moved from 0.3981 to 0.3982 nA at tt.
-       The buffer is not drawn yet.
-     - the configurations signoff/biasgen.toml, vcmref.toml and
-       lvshift.toml; design notes Layout of the bias cell, Layout of the
-       VCM reference and Layout of the level shifter.
+       outbuf takes the phase row, which sees its wiring: tripled
+       estimates moved the phase at tt by 0.125 deg.
+     - the configurations signoff/biasgen.toml, vcmref.toml,
+       lvshift.toml and outbuf.toml; design notes Layout of the bias cell,
+       Layout of the VCM reference, Layout of the level shifter and Layout
+       of the output buffer.
    * - H5
      - A fault in a drawn cell that patches its schematic alone either
        breaks the extraction's match or leaves the simulated circuit as it

@@ -10,9 +10,10 @@ and one grounded capacitor complete it, so H(s) = (1 - sCR1)/(1 + sCR1). The
 capacitor is trimmed by a 3-bit code, found once per process corner at 27 C
 and 3.3 V. A wake-up sequencer brings the macro from power-down to a settled
 output within microseconds. The DCCII core with R1 and R2, the trim
-capacitor, the hold switch, the bias cell, the VCM reference and the level
-shifter are drawn in Magic, and every bench simulates their extracted
-netlists. The output buffer is not drawn yet. The datasheet, with the
+capacitor, the hold switch, the bias cell, the VCM reference, the level
+shifter and the output buffer are drawn in Magic, and every bench simulates
+their extracted netlists. The analog part and the top cell are not
+assembled as drawn cells yet. The datasheet, with the
 pins, operating conditions, characteristics over corners, trim, sequencing
 and the main curves, is doc/datasheet.md.
 
@@ -40,14 +41,14 @@ schematic in sg13_hv devices, the level above is hand-written SPICE
 one file a level), and the sequencer is SystemVerilog placed and routed on the
 kit's standard cells by the stock OpenROAD flow (flow/wakeseq), whose routed
 netlist, with the extracted wire capacitance of each net, every whole-macro
-bench simulates. Every cell but the buffer is also drawn, by its script in
+bench simulates. Every analog cell is also drawn, by its script in
 layout/ (layout/dccii.tcl and the others), which share the painting and
 device procedures of layout/lib/draw.tcl. model/apf.va is a Verilog-A model of the section.
 
 | cell    | function                                                                  | source              |
 |---------|---------------------------------------------------------------------------|---------------------|
 | dccii   | input follower, two super-source-follower X stages, degenerated copies into XP and Z, R1, R2 | xschem/dccii.sch, layout/dccii.tcl |
-| outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch |
+| outbuf  | PMOS follower with its well on OUT and a shunt loop, pull-down until release | xschem/outbuf.sch, layout/outbuf.tcl |
 | biasgen | IREF diode, cascode lines VBN VCN VBP VCP, power-down clamps              | xschem/biasgen.sch, layout/biasgen.tcl |
 | vcmref  | switched rhigh string with replica diodes, tap filtered at the follower's gate from release on, follower sunk by their mirror, cap_cmim decoupling | xschem/vcmref.sch, layout/vcmref.tcl |
 | holdsw  | transmission gate between CAP and CNODE, open in power-down               | xschem/holdsw.sch, layout/holdsw.tcl |
@@ -210,6 +211,7 @@ The configurations are listed below.
 | signoff/biasgen.toml   | analog | DRC, LVS and extraction of the drawn bias cell, and its locked phase row |
 | signoff/vcmref.toml    | analog | DRC, LVS and extraction of the drawn VCM reference, and its locked phase row |
 | signoff/lvshift.toml   | analog | DRC, LVS and extraction of the drawn level shifter, its locked DVDD-absent row and its layout fault |
+| signoff/outbuf.toml    | analog | DRC, LVS and extraction of the drawn output buffer, and its locked phase row |
 
 The run of `.ci/run` on a clean clone at commit d1d4bc1 took 807 s of wall
 time on 8 cores and 85.4 CPU-minutes in all, and every configuration ended
@@ -298,9 +300,12 @@ settling past 1.5 us is the step that the filter's switch leaves (figures of
 commit 1c515ce; design note Noise floor of the DCCII and the attempts on it,
 section 2).
 
-The buffer bench (outbuf_hd2, schematic) drives the buffer from 16 kOhm
-with 2 pF on OUT and a 0.3 V peak tone at 1 MHz. The row at 85 C is the tt
-corner moved to 85 C (`--at temp=85`).
+The buffer bench (outbuf_hd2) drives the buffer from 16 kOhm with 2 pF on
+OUT and a 0.3 V peak tone at 1 MHz. The table gives the schematic with its
+wire estimates (commit e59f8d7). The row at 85 C is the tt corner moved to
+85 C (`--at temp=85`). The drawn buffer, extracted, gives -78.2 dB of HD2,
+2.39 mS and 66.4 uA at tt (commit 8e4c2b0, design note Layout of the
+output buffer).
 
 | corner    | HD2       | THD       | output conductance | input capacitance | current |
 |-----------|-----------|-----------|--------------------|-------------------|---------|

@@ -28,7 +28,7 @@ Every figure in this datasheet names the run that made it and its source.
 means every drawn cell extracted with the other cells as schematics (the
 DCCII, the trim capacitor and the hold switch up to commit e73e187, and the
 bias cell, the VCM reference and the level shifters as well from commit
-d1d4bc1; the output buffer is not drawn yet), "schematic" means every cell as a
+d1d4bc1, and every analog cell from commit 19156fc), "schematic" means every cell as a
 schematic with the kit's junction areas and estimated wire loads, and
 "model" means the Verilog-A model of section 6.
 
@@ -463,13 +463,13 @@ model ranks the levers, and the ac bench judges the ripple.
 
 ## 9 Layout
 
-The core (the DCCII with R1 and R2), the trim capacitor, the hold switch,
-the bias cell, the VCM reference and the level shifter are drawn by the
-scripts of layout/ from the kit's device generators. Each is clean in the
-kit's DRC and matches its schematic in LVS in its own configuration
-(signoff/CELL.toml), and every bench simulates the six extracted
-(capacitance only). The output buffer is still a schematic with its
-estimated wire loads.
+Every analog cell is drawn by its script in layout/ from the kit's device
+generators: the core (the DCCII with R1 and R2), the trim capacitor, the
+hold switch, the bias cell, the VCM reference, the level shifter and the
+output buffer. Each is clean in the kit's DRC and matches its schematic in
+LVS in its own configuration (signoff/CELL.toml), and every bench
+simulates all seven extracted (capacitance only). The analog part and the
+top cell are not assembled as drawn cells yet.
 
 The core covers 108.4 by 139.2 um. R1 and R2 are five equal
 rppd units in one row (R2 R2 R1 R2 R2) with dummies, the copy pairs are placed
@@ -524,3 +524,11 @@ inverter stands apart in its own DVDD n-well (design note Layout of the level
 shifter).
 
 ![Drawn level shifter](lvshift_layout.png)
+
+The output buffer covers 42.34 by 25.2 um. The follower stands in its own
+n-well tied to OUT at the right end of the PMOS row, over RBREAK and beside
+the shunt device, so that the shunt loop stays short. The 23 fingers of the
+top source fill the AVDD well to its left (design note Layout of the output
+buffer).
+
+![Drawn output buffer](outbuf_layout.png)
