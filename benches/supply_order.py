@@ -27,11 +27,12 @@ def ramps(order):
 
 def power_up(prefix, folder, order, stop):
     """The whole macro with EN low, CLK and the tone stopped while the
-    supplies come up, as in a sleep, on a long step because nothing switches.
-    With the tone running, the 10 ns step stopped on 'timestep too small' as
-    DVDD came up at tt."""
+    supplies come up, as in a sleep. A 10 ns step stopped on 'timestep too
+    small' as DVDD came up late, at tt with the tone running and at slow on
+    the bench's IREF mirror once the buffer was extracted, so the step is
+    held to 2 ns."""
     deck = prefix + decks.fixture(en_rise="1", clk_pulses=1, clk_start="1", tone_peak=0, **ramps(order))
-    deck += decks.transient(stop, "10n", ["v(en)"] + SUPPLIES, table="supplies.txt", state="supplies.ic")
+    deck += decks.transient(stop, "2n", ["v(en)"] + SUPPLIES, table="supplies.txt", state="supplies.ic")
     stages.run(deck, folder, "supplies", waves_only=True)
     return waves.read_table(folder / "supplies.txt")
 

@@ -23,7 +23,7 @@ continues a running clock and tone starts them on their grid and in phase
 
 | stage                               | netlist                          | step limit |
 |-------------------------------------|----------------------------------|------------|
-| supplies up, EN low, CLK and tone stopped | whole macro                 | 10 ns      |
+| supplies up, EN low, CLK and tone stopped | whole macro                 | 2 ns       |
 | 100 ms of power-down (wake bench)   | analog part, sequencer's timing  | 50 us      |
 | power-down with CLK running (pd bench) | whole macro                   | 5 ns       |
 | CLK starts, EN rises, until READY   | whole macro                      | 0.5 ns     |
