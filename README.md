@@ -79,10 +79,9 @@ The pins of the macro are listed in the following table. The subcircuit
 
 The table below gives the figures of the rows of the specification from one
 sign-off run, `signoff run signoff/apf.toml` (its table is
-build/signoff/apf/spec/table.md), as run by `.ci/run` at commit d1d4bc1. The
-dccii, captrim, holdsw, biasgen, vcmref and lvshift are their extracted
-layouts (capacitance only) in every bench, and the buffer is a schematic with
-the kit's junction areas and estimated wire loads. The hold and THD benches drive the analog part
+build/signoff/apf/spec/table.md), as run by `.ci/run` at commit 88cbee6. Every
+analog cell (dccii, captrim, holdsw, biasgen, vcmref, lvshift and outbuf) is
+its extracted layout (capacitance only) in every bench. The hold and THD benches drive the analog part
 with the sequencer's timing and leave the sequencer out (design notes Time
 step collapse on CLK edges and THD bench on the analog part), and the wake,
 tone, pd and supply-order benches run in stages, the whole macro where the
@@ -92,27 +91,27 @@ own, on power and wake in real use (signoff/apf.toml).
 
 | row               | limit              | tt            | slow          | fast          | source           | met |
 |-------------------|--------------------|---------------|---------------|---------------|------------------|-----|
-| phase             | 85 to 95 deg       | 90.17 deg     | 92.55 deg     | 87.77 deg     | extracted cells  | yes |
-| magnitude, worst of 10 samples | at most 1.0 dB | 0.37 dB | 0.43 dB    | 0.42 dB       | extracted cells  | yes |
-| thd               | below -46 dB       | -59.2 dB      | -50.9 dB      | -58.9 dB      | extracted cells, analog part | yes |
-| active_current    | at most 400 uA     | 325.1 uA      |               |               | extracted cells  | yes |
-| powerdown_current | at most 1 uA       | 0.0055 uA     | 0.0008 uA     | 0.259 uA      | extracted cells  | yes |
-| wakeup, after 100 ms of power-down | at most 3 us | 2.668 us | 2.668 us   | 2.663 us      | extracted cells  | yes |
-| hold_droop, 85 C  | at most 50 mV      | 14.9 mV       | 17.3 mV       | 38.7 mV       | extracted cells, analog part | yes |
-| function_typ      | 85 to 95 deg       | 90.16 deg     |               |               | extracted cells  | yes |
-| function          | 85 to 95 deg       | 90.16 deg     | 92.51 deg     | 87.78 deg     | extracted cells  | yes |
-| stability         | at least 45 deg    | 57.2 deg      | 58.0 deg      | 56.3 deg      | extracted cells  | yes |
-| logic_bench       | 0 failures         | 0             |               |               | RTL and routed gates | yes |
-| noise, stretch    | at most 45 nV/rtHz | 120.2 nV/rtHz |               |               | extracted cells  | no  |
-| offset, stretch   | sigma at most 5 mV | 8.2 mV, 30 samples |         |               | extracted cells  | no  |
-| model_agreement   | at most 2 deg      | 0.07 deg      | 0.22 deg      | 0.11 deg      | model and extracted cells | yes |
-| flow_setup        | at least 0 ns      | 6.043 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
-| flow_hold         | at least 0 ns      | 0.087 ns      |               |               | routed sequencer, slow and fast Liberty | yes |
-| flow_route        | 0 violations       | 0             |               |               | routed sequencer | yes |
-| supply_order_dvdd_absent | at most 1 uA | 0.0003 uA   | 0.0002 uA     | 0.0045 uA     | extracted cells  | yes |
-| supply_order_wakeup | at most 3 us     | 1.543 us      | 1.543 us      | 1.543 us      | extracted cells  | yes |
-| pd_clock_share    | -0.02 to 0.02 uA   | 0.0003 uA     | 0.0002 uA     | 0.0008 uA     | extracted cells  | yes |
-| pd_fast           | at most 0.4 uA     |               |               | 0.259 uA      | extracted cells  | yes |
+| phase | 85 to 95 deg | 90.06 deg | 92.44 deg | 87.66 deg | extracted cells | yes |
+| magnitude, worst of 10 samples | at most 1.0 dB | 0.37 dB | 0.43 dB | 0.42 dB | extracted cells | yes |
+| thd | below -46 dB | -59.2 dB | -50.9 dB | -58.8 dB | extracted cells, analog part | yes |
+| active_current | at most 400 uA | 325.1 uA |  |  | extracted cells | yes |
+| powerdown_current | at most 1 uA | 0.0054 uA | 0.0009 uA | 0.258 uA | extracted cells | yes |
+| wakeup, after 100 ms of power-down | at most 3 us | 2.648 us | 2.648 us | 2.643 us | extracted cells | yes |
+| hold_droop, 85 C | at most 50 mV | 14.9 mV | 17.3 mV | 38.7 mV | extracted cells, analog part | yes |
+| function_typ | 85 to 95 deg | 90.06 deg |  |  | extracted cells | yes |
+| function | 85 to 95 deg | 90.06 deg | 92.40 deg | 87.67 deg | extracted cells | yes |
+| stability | at least 45 deg | 55.0 deg | 55.0 deg | 53.7 deg | extracted cells | yes |
+| logic_bench | 0 failures | 0 |  |  | RTL and routed gates | yes |
+| noise, stretch | at most 45 nV/rtHz | 120.1 nV/rtHz |  |  | extracted cells | no |
+| offset, stretch | sigma at most 5 mV | 8.5 mV, 30 samples |  |  | extracted cells | no |
+| model_agreement | at most 2 deg | 0.07 deg | 0.29 deg | 0.11 deg | model and extracted cells | yes |
+| flow_setup | at least 0 ns | 6.043 ns |  |  | routed sequencer, slow and fast Liberty | yes |
+| flow_hold | at least 0 ns | 0.087 ns |  |  | routed sequencer, slow and fast Liberty | yes |
+| flow_route | 0 violations | 0 |  |  | routed sequencer | yes |
+| supply_order_dvdd_absent | at most 1 uA | 0.0003 uA | 0.0002 uA | 0.0036 uA | extracted cells | yes |
+| supply_order_wakeup | at most 3 us | 1.543 us | 1.543 us | 1.543 us | extracted cells | yes |
+| pd_clock_share | -0.02 to 0.02 uA | 0.0001 uA | 0.0002 uA | 0.0009 uA | extracted cells | yes |
+| pd_fast | at most 0.4 uA |  |  | 0.258 uA | extracted cells | yes |
 
 The project's own configuration signoff/apf_phase.toml gives the phase after
 trim of five mismatch samples at the trim's ends (row phase_samples), and the
@@ -121,29 +120,30 @@ same run of `.ci/run`.
 
 | corner        | process, supply, temperature, passives | phase_samples      | headroom | met |
 |---------------|-----------------------------------------|--------------------|----------|-----|
-| slow          | ss, 3.0 V, -40 C, wcs                   | 92.59 to 92.93 deg | 103 mV   | yes |
-| fast          | ff, 3.6 V, 85 C, bcs                    | 87.81 to 88.22 deg | 129 mV   | yes |
-| fast_low      | ff, 3.0 V, 85 C, bcs                    | not sampled        | 126 mV   | yes |
-| rc_slow_hot   | ss, 3.0 V, 85 C, wcs                    | 94.19 to 94.53 deg | 87 mV    | yes |
-| rc_fast_cold  | ff, 3.6 V, -40 C, bcs                   | 86.21 to 86.63 deg | 99 mV    | yes |
+| slow | ss, 3.0 V, -40 C, wcs | 92.48 to 92.81 deg | 103 mV | yes |
+| fast | ff, 3.6 V, 85 C, bcs | 87.70 to 88.10 deg | 129 mV | yes |
+| fast_low | ff, 3.0 V, 85 C, bcs | not sampled | 126 mV | yes |
+| rc_slow_hot | ss, 3.0 V, 85 C, wcs | 94.06 to 94.40 deg | 87 mV | yes |
+| rc_fast_cold | ff, 3.6 V, -40 C, bcs | 86.11 to 86.52 deg | 99 mV | yes |
 
 The lead branch across R1 (design note Phase lead across R1) closed the
 window at rc_slow_hot, where every sample lay at 95.51 to 95.83 deg before
 it.
 
 Each drawn cell has a configuration of its own, in which it is extracted and
-the other cells are schematics. All six are clean in the kit's DRC and
+the other cells are schematics. All seven are clean in the kit's DRC and
 match their schematics in LVS, and their rows from the same run are given
 below.
 
 | configuration | cell area                   | row        | tt        | slow      | fast      | layout               |
 |---------------|-----------------------------|------------|-----------|-----------|-----------|----------------------|
-| dccii         | 108.4 by 139.2 um           | phase      | 89.97 deg | 92.31 deg | 87.67 deg | doc/dccii_layout.png |
-| captrim       | 228.9 by 92.93 um           | phase      | 90.09 deg | 92.45 deg | 87.71 deg | doc/captrim_layout.png |
-| holdsw        | 15.2 by 7.64 um             | hold_droop, 85 C | 14.3 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
-| biasgen       | 36.94 by 15.12 um           | phase      | 89.84 deg | 92.19 deg | 87.53 deg | doc/biasgen_layout.png |
-| vcmref        | 95.2 by 62.1 um             | phase      | 89.83 deg | 92.16 deg | 87.52 deg | doc/vcmref_layout.png |
-| lvshift       | 37.2 by 32.2 um             | AVDD current, DVDD absent | 0.0005 uA | 0.0002 uA | 0.0061 uA | doc/lvshift_layout.png |
+| dccii | 108.4 by 139.2 um | phase | 89.91 deg | 92.24 deg | 87.61 deg | doc/dccii_layout.png |
+| captrim | 228.9 by 92.93 um | phase | 90.03 deg | 92.38 deg | 87.65 deg | doc/captrim_layout.png |
+| holdsw | 15.2 by 7.64 um | hold_droop, 85 C | 14.3 mV | 16.8 mV | 40.4 mV | doc/holdsw_layout.png |
+| biasgen | 36.94 by 15.12 um | phase | 89.78 deg | 92.13 deg | 87.47 deg | doc/biasgen_layout.png |
+| vcmref | 95.2 by 62.1 um | phase | 89.77 deg | 92.10 deg | 87.47 deg | doc/vcmref_layout.png |
+| lvshift | 37.2 by 32.2 um | AVDD current, DVDD absent | 0.0005 uA | 0.0001 uA | 0.0061 uA | doc/lvshift_layout.png |
+| outbuf | 42.34 by 25.2 um | phase | 89.73 deg | 92.06 deg | 87.42 deg | doc/outbuf_layout.png |
 
 ## 4 Use
 
@@ -213,23 +213,25 @@ The configurations are listed below.
 | signoff/lvshift.toml   | analog | DRC, LVS and extraction of the drawn level shifter, its locked DVDD-absent row and its layout fault |
 | signoff/outbuf.toml    | analog | DRC, LVS and extraction of the drawn output buffer, and its locked phase row |
 
-The run of `.ci/run` on a clean clone at commit d1d4bc1 took 807 s of wall
-time on 8 cores and 85.4 CPU-minutes in all, and every configuration ended
+The run of `.ci/run` on a clean clone at commit 88cbee6 took 883 s of wall
+time on 8 cores and 93.2 CPU-minutes in all, and every configuration ended
 SIGNOFF PASS, with the two stretch rows printed as missed. Each
 configuration's time is given below.
 
 | configuration | cores | wall time | CPU time   |
 |---------------|-------|-----------|------------|
-| apf           | 7     | 745 s     | 72.0 min   |
-| apf_phase     | 2     | 227 s     | 4.8 min    |
-| biasgen       | 1     | 78 s      | 0.7 min    |
-| captrim       | 1     | 142 s     | 1.4 min    |
-| dccii         | 1     | 90 s      | 0.8 min    |
-| holdsw        | 1     | 217 s     | 2.5 min    |
-| lvshift       | 1     | 111 s     | 1.1 min    |
-| vcmref        | 1     | 84 s      | 0.8 min    |
+| apf | 7 | 820 s | 75.5 min |
+| apf_phase | 2 | 267 s | 5.5 min |
+| biasgen | 1 | 97 s | 0.9 min |
+| captrim | 1 | 165 s | 1.5 min |
+| dccii | 1 | 108 s | 0.9 min |
+| holdsw | 1 | 268 s | 2.7 min |
+| lvshift | 1 | 277 s | 3.0 min |
+| outbuf | 1 | 107 s | 0.9 min |
+| vcmref | 1 | 108 s | 0.9 min |
 
-With three cells drawn, the run at commit e73e187 took 550 s and 53.7
+The run at commit d1d4bc1, before the buffer was drawn, took 807 s and
+85.4 CPU-minutes. With three cells drawn, the run at commit e73e187 took 550 s and 53.7
 CPU-minutes, apf 44.9 of them. With the bias cell, the VCM reference and
 the six level shifters extracted as well, apf's benches took 72.0
 CPU-minutes. Which of them costs most was not measured. The run on a clean clone at commit fc85581 took 590 s and 59.2

@@ -90,27 +90,26 @@ see at 1 MHz. At slow the peak of Z and OUT nears the buffer's headroom to AVDD
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit d1d4bc1), with every drawn cell extracted and the buffer as a
-schematic. Min and max are over the three corners, and typical is the tt
+(commit 88cbee6), with every analog cell extracted. Min and max are over the three corners, and typical is the tt
 corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
 |--------------------------------------------|---------|---------|---------|----------------|----------------|
-| lag at 1 MHz after trim                    | 87.77   | 90.17   | 92.55   | 85 to 95 deg   | extracted cells |
-| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.37 | 0.37 | 0.43 | 1.0 dB max  | extracted cells |
+| lag at 1 MHz after trim                    | 87.66   | 90.06   | 92.44   | 85 to 95 deg   | extracted cells |
+| magnitude ripple 0.1 to 4 MHz, worst of 10 samples | 0.37    | 0.37    | 0.43    | 1.0 dB max  | extracted cells |
 | THD at 1 MHz, 0.3 V peak                   | -59.2   | -59.2   | -50.9   | -46 dB max     | extracted cells, analog part |
 | active supply current (AVDD, DVDD, IREF)   |         | 325.1   |         | 400 uA max at tt | extracted cells |
-| power-down current (AVDD, DVDD, IREF), CLK running | 0.0008 | 0.0055 | 0.259 | 1 uA max; 0.4 uA max at fast (own row) | extracted cells |
-| power-down current, CLK running less CLK stopped | 0.0002 | 0.0003 | 0.0008 | -0.02 to 0.02 uA (own row) | extracted cells |
-| AVDD current with DVDD at 0 and EN low     | 0.0002  | 0.0003  | 0.0045  | 1 uA max (own row) | extracted cells |
-| wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.663 | 2.668 | 2.668 | 3 us max | extracted cells |
+| power-down current (AVDD, DVDD, IREF), CLK running | 0.0009  | 0.0054  | 0.2584  | 1 uA max; 0.4 uA max at fast (own row) | extracted cells |
+| power-down current, CLK running less CLK stopped | 0.0001  | 0.0001  | 0.0009  | -0.02 to 0.02 uA (own row) | extracted cells |
+| AVDD current with DVDD at 0 and EN low     | 0.0002  | 0.0003  | 0.0036  | 1 uA max (own row) | extracted cells |
+| wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.643   | 2.648   | 2.648   | 3 us max | extracted cells |
 | EN to READY after DVDD came up late        | 1.543   | 1.543   | 1.543   | 3 us max (own row) | extracted cells |
 | hold droop over 100 ms at 85 C             | 14.9    | 14.9    | 38.7    | 50 mV max      | extracted cells, analog part |
-| lag of the whole macro with the sequencer  | 87.78   | 90.16   | 92.51   | 85 to 95 deg   | extracted cells |
-| least phase margin of the feedback loops   | 56.3    | 57.2    | 58.0    | 45 deg min     | extracted cells |
-| model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.22    | 2 deg max      | model and extracted cells |
-| input-referred noise at 1 MHz              |         | 120.2   |         | 45 nV/rtHz (stretch) | extracted cells |
-| output offset, sigma of 30 samples         |         | 8.2     |         | 5 mV (stretch) | extracted cells |
+| lag of the whole macro with the sequencer  | 87.67   | 90.06   | 92.40   | 85 to 95 deg   | extracted cells |
+| least phase margin of the feedback loops   | 53.7    | 55.0    | 55.0    | 45 deg min     | extracted cells |
+| model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.29    | 2 deg max      | model and extracted cells |
+| input-referred noise at 1 MHz              |         | 120.1   |         | 45 nV/rtHz (stretch) | extracted cells |
+| output offset, sigma of 30 samples         |         | 8.5     |         | 5 mV (stretch) | extracted cells |
 
 Figures are in the units of the limit beside them. The two stretch rows are
 not met (section 4.2). The model row comes from the model bench of section 6.

@@ -61,8 +61,11 @@ With the sequencer of commit b97f225 at tt, ngspice stopped there with
 and named the tone's node. The sequencer's outputs were all below 2 mV
 then, and VCM stood at 0.49 V, so nothing of the macro was switching. The
 same deck ran through with the tone at 0, or with a 2 ns step. The supply
-stage now stops the tone, as the wake bench's sleep does, and keeps its
-10 ns step. The cause inside ngspice was not found.
+stage now stops the tone, as the wake bench's sleep does. With the buffer
+drawn and extracted, the same stage stopped again at slow, at 6.47 us on the
+bench's IREF mirror (sign-off run at commit 19156fc), so its step is now
+held to 2 ns, which ran through at slow in 3.9 minutes. The cause inside
+ngspice was not found.
 
 The pd bench's power-down stages took a 0.5 ns step at first. No node of
 the sequencer toggles there since CLK was gated by EN, and at tt a 5 ns
