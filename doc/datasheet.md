@@ -90,7 +90,8 @@ see at 1 MHz. At slow the peak of Z and OUT nears the buffer's headroom to AVDD
 ## 4 Electrical characteristics
 
 The figures below come from one sign-off run of signoff/apf.toml by `.ci/run`
-(commit 88cbee6), with every analog cell extracted. Min and max are over the three corners, and typical is the tt
+(commit 88cbee6), with every analog cell extracted. Min and max are over
+the three corners, and typical is the tt
 corner.
 
 | parameter                                  | min     | typ     | max     | limit          | source         |
