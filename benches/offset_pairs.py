@@ -9,7 +9,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from measure import mismatch, spice
+from measure import loops, mismatch, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
@@ -210,7 +210,7 @@ def same_draws(group, found, reference):
 def sample(settings, seed):
     folder = Path(settings["dir"])
     header = Path(settings["header"]).read_text()
-    cells_text = mismatch.expand(settings["netlist"])
+    cells_text = loops.expand(settings["netlist"])
     fixture_text = FIXTURE.read_text()
     top_text = "\n".join(path.read_text() for path in TOP_LEVELS)
     body = offset_body()

@@ -35,18 +35,6 @@ def number(text):
 
 
 # ---------------------------------------------------------------- netlists
-def expand(path):
-    """A netlist with its .include lines replaced by the files, recursively."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            lines.extend(expand(match.group(1)).splitlines())
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def logical_lines(text):
     """Lines with their '+' continuations joined."""
     lines = []
