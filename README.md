@@ -67,10 +67,10 @@ The pins of the macro are listed in the following table. The subcircuit
 | DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs; either supply may come up first |
 | VSS       | ground    |                | common ground and substrate                                |
 | IN        | input     | AVDD           | Y input, DC coupled, common mode equal to VCM              |
-| OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, AC coupled into a following stage |
+| OUT       | output    | AVDD           | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V at the three sign-off corners, moving with AVDD and temperature (datasheet, section 4.1), AC coupled into a following stage |
 | VCM       | output    | AVDD           | AVDD/2 reference for the driving stage                     |
 | IREF      | input     | AVDD           | 10 uA bias current into the macro, required whenever EN is high |
-| EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed |
+| EN        | input     | DVDD           | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed, and only after IN has sat at VCM with no signal for at least 1 us. With a signal still on IN as EN falls, the held node can move by more than 50 mV over 100 ms at 85 C, which fails the specification's hold limit (datasheet, section 7.3) |
 | CLK       | input     | DVDD           | 16 MHz sequencer clock, may keep running while EN is 0     |
 | TRIM[2:0] | input     | DVDD           | capacitor trim code, default 3'b011; a change while EN is high settles within 1.8 us |
 | READY     | output    | DVDD           | 1 once OUT is released                                     |
@@ -97,7 +97,7 @@ own, on power and wake in real use (signoff/apf.toml).
 | active_current | at most 400 uA | 325.1 uA |  |  | extracted cells | yes |
 | powerdown_current | at most 1 uA | 0.0054 uA | 0.0009 uA | 0.258 uA | extracted cells | yes |
 | wakeup, after 100 ms of power-down | at most 3 us | 2.648 us | 2.648 us | 2.643 us | extracted cells | yes |
-| hold_droop, 85 C | at most 50 mV | 14.9 mV | 17.3 mV | 38.7 mV | extracted cells, analog part | yes |
+| hold_droop, 85 C, first power-down | at most 50 mV | 14.9 mV | 17.3 mV | 38.7 mV | extracted cells, analog part | yes |
 | function_typ | 85 to 95 deg | 90.06 deg |  |  | extracted cells | yes |
 | function | 85 to 95 deg | 90.06 deg | 92.40 deg | 87.67 deg | extracted cells | yes |
 | stability | at least 45 deg | 55.0 deg | 55.0 deg | 53.7 deg | extracted cells | yes |

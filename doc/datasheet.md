@@ -42,10 +42,10 @@ The pins of the macro are listed in the following table.
 | DVDD      | supply    | 1.08 to 1.32 V | sequencer and level-shifter inputs; either supply may come up first (section 7.2) |
 | VSS       | ground    |        | common ground and substrate                                |
 | IN        | input     | AVDD   | Y input, DC coupled, common mode equal to VCM              |
-| OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V, so a following stage is AC coupled (section 4) |
+| OUT       | output    | AVDD   | buffered all-pass output, 2 pF load, held at VSS until release; DC level 2.51 to 2.60 V at the three sign-off corners, moving with AVDD and temperature (section 4.1), so a following stage is AC coupled |
 | VCM       | output    | AVDD   | AVDD/2 reference for the driving stage                     |
 | IREF      | input     | AVDD   | 10 uA bias current into the macro, required whenever EN is high (section 7.2) |
-| EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed (section 7.2) |
+| EN        | input     | DVDD   | 1 active, 0 power-down, asynchronous; brought to 0 before DVDD is removed (section 7.2), and only after IN has sat at VCM with no signal for at least 1 us. With a signal still on IN as EN falls, the held node can move by more than 50 mV over 100 ms at 85 C, which fails the specification's hold limit (section 7.3) |
 | CLK       | input     | DVDD   | 16 MHz sequencer clock, may keep running while EN is 0     |
 | TRIM[2:0] | input     | DVDD   | capacitor trim code, default 3'b011; a change while EN is high settles within 1.8 us (section 5) |
 | READY     | output    | DVDD   | 1 once OUT is released                                     |
@@ -105,7 +105,7 @@ corner.
 | AVDD current with DVDD at 0 and EN low     | 0.0002  | 0.0003  | 0.0036  | 1 uA max (own row) | extracted cells |
 | wake-up after 100 ms of power-down, EN to READY and a settled tone | 2.643   | 2.648   | 2.648   | 3 us max | extracted cells |
 | EN to READY after DVDD came up late        | 1.543   | 1.543   | 1.543   | 3 us max (own row) | extracted cells |
-| hold droop over 100 ms at 85 C             | 14.9    | 14.9    | 38.7    | 50 mV max      | extracted cells, analog part |
+| hold droop over 100 ms at 85 C, first power-down | 14.9    | 14.9    | 38.7    | 50 mV max      | extracted cells, analog part |
 | lag of the whole macro with the sequencer  | 87.67   | 90.06   | 92.40   | 85 to 95 deg   | extracted cells |
 | least phase margin of the feedback loops   | 53.7    | 55.0    | 55.0    | 45 deg min     | extracted cells |
 | model lag against the transistors at 1 MHz | 0.07    | 0.07    | 0.29    | 2 deg max      | model and extracted cells |
@@ -113,7 +113,9 @@ corner.
 | output offset, sigma of 30 samples         |         | 8.5     |         | 5 mV (stretch) | extracted cells |
 
 Figures are in the units of the limit beside them. The two stretch rows are
-not met (section 4.2). The model row comes from the model bench of section 6.
+not met (section 4.2). The hold droop comes from a power-down 4 us after the
+first wake after power-up, and after a long active spell it is larger
+(section 7.3). The model row comes from the model bench of section 6.
 The hold and THD benches drive the analog part with the sequencer's timing
 instead of running the sequencer (design notes Time step collapse on CLK
 edges and THD bench on the analog part), and the wake, tone, pd and
@@ -407,10 +409,19 @@ that IREF is present.
 
 The hold switch keeps the capacitor node within 14.9 to 38.7 mV over
 100 ms of power-down at 85 C (hold bench of the same run, extracted cells),
-so the section needs no recharge of C on waking. The rest of the analog
-part drifts: after 100 ms of power-down VCM, IN, XN and CAP have fallen as
-below (wake bench of the same run, CLK and the tone stopped during the
-sleep). The wake-up figures of section 4 are taken from that state.
+so the section needs no recharge of C on waking. These figures hold for a
+power-down 4 us after the first wake after power-up, with the tone stopped
+at a zero crossing 20 ns before EN falls. After a long active spell the
+droop is larger.
+
+IN must sit at VCM with no signal for at least 1 us before EN falls. The
+node rises in power-down, faster the lower in its swing it was held, so
+with a signal still on IN as EN falls the node can move by more than 50 mV
+over 100 ms at 85 C. That case fails the specification's hold limit.
+
+The rest of the analog part drifts: after 100 ms of power-down VCM, IN, XN
+and CAP have fallen as below (wake bench of the same run, CLK and the tone
+stopped during the sleep). The wake-up figures of section 4 are taken from that state.
 
 | node after 100 ms of power-down | tt      | slow    | fast    |
 |---------------------------------|---------|---------|---------|
