@@ -113,9 +113,8 @@ corner.
 | output offset, sigma of 30 samples         |         | 8.5     |         | 5 mV (stretch) | extracted cells |
 
 Figures are in the units of the limit beside them. The two stretch rows are
-not met (section 4.2). The hold droop comes from a power-down 4 us after the
-first wake after power-up, and after a long active spell it is larger
-(section 7.3). The model row comes from the model bench of section 6.
+not met (section 4.2). The hold droop is that of the first power-down after
+power-up (section 7.3). The model row comes from the model bench of section 6.
 The hold and THD benches drive the analog part with the sequencer's timing
 instead of running the sequencer (design notes Time step collapse on CLK
 edges and THD bench on the analog part), and the wake, tone, pd and
@@ -421,7 +420,8 @@ over 100 ms at 85 C. That case fails the specification's hold limit.
 
 The rest of the analog part drifts: after 100 ms of power-down VCM, IN, XN
 and CAP have fallen as below (wake bench of the same run, CLK and the tone
-stopped during the sleep). The wake-up figures of section 4 are taken from that state.
+stopped during the sleep). The wake-up figures of section 4 are taken from
+that state.
 
 | node after 100 ms of power-down | tt      | slow    | fast    |
 |---------------------------------|---------|---------|---------|
